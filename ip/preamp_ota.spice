@@ -1,45 +1,108 @@
-* preamp_ota: two-stage Miller amplifier of the bridge preamplifier
+* preamp_ota: two-stage Miller amplifier of the bridge preamplifier, one instance a drawn finger
 .subckt preamp_ota vdd vss inp inn out itail iout load_diode load_out
 
-* input pair, n-well on vdd
-* 1200 um2 for offset and flicker, gm/ID 14.7 at 20 uA
-XM1 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-* as M1
-XM2 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+* input pair, n-well on vdd, rows ABBA over BAAB, two fingers a unit
+* 300/4 um a side: 1200 um2 for offset and flicker, gm/ID near 14 at 35 uA
+XM1_1 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_2 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_3 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_4 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_5 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_6 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_7 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM1_8 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_1 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_2 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_3 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_4 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_5 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_6 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_7 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XM2_8 load_out inp tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+* row-end dummies, shorted to vdd
+XDP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XDP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XDP_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XDP_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
 
-* mirror load
-* gm/ID 10.5 at 19.5 uA; L=4 for flicker, matching and gds, pole near 35 MHz
-XM3 load_diode load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=20.5 L=4 nf=1 ad=5.95 as=5.95 pd=41.58 ps=41.58
-* as M3
-XM4 load_out load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=20.5 L=4 nf=1 ad=5.95 as=5.95 pd=41.58 ps=41.58
+* mirror, interdigitated ABBA
+* 56/4 um a side, wide enough that Vgs3 tracks Vgs6 over temperature
+XM3_1 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM3_2 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM3_3 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM3_4 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM4_1 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM4_2 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM4_3 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM4_4 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* row-end dummies, shorted to vss
+XDN_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDN_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* tail, 4 x 10 uA
-* gm/ID 14 at 10 uA, low Vdsat for the tail
-XM8 itail itail vdd vdd sky130_fd_pr__pfet_01v8 W=51 L=2 nf=1 ad=14.79 as=14.79 pd=102.58 ps=102.58
-* four units of M8
-XM5a tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=51 L=2 nf=1 ad=14.79 as=14.79 pd=102.58 ps=102.58
-XM5b tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=51 L=2 nf=1 ad=14.79 as=14.79 pd=102.58 ps=102.58
-XM5c tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=51 L=2 nf=1 ad=14.79 as=14.79 pd=102.58 ps=102.58
-XM5d tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=51 L=2 nf=1 ad=14.79 as=14.79 pd=102.58 ps=102.58
+* mirror cascodes
+* keep the mirror's drains equal, so gds4 leaves the first stage's gain
+XM3C_1 load_diode vbc s3 vss sky130_fd_pr__nfet_01v8_lvt W=10.25 L=1 nf=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
+XM3C_2 load_diode vbc s3 vss sky130_fd_pr__nfet_01v8_lvt W=10.25 L=1 nf=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
+XM4C_1 load_out vbc s4 vss sky130_fd_pr__nfet_01v8_lvt W=10.25 L=1 nf=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
+XM4C_2 load_out vbc s4 vss sky130_fd_pr__nfet_01v8_lvt W=10.25 L=1 nf=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
+
+* cascode bias
+* M10 copies the cascode's density, M11 in triode sets about 0.2 V on s3 and s4
+XM10 vbc vbc s10 vss sky130_fd_pr__nfet_01v8_lvt W=10.5 L=1 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XM11 s10 vbc vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* tail and its diode, 10 uA units of two fingers
+XM8_1 itail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM8_2 itail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+* seven units, 70 uA
+XM5_1 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_2 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_3 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_4 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_5 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_6 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_7 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_8 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_9 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_10 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_11 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_12 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_13 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM5_14 tail itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+* one unit into the cascode bias
+XM12_1 vbc itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
+XM12_2 vbc itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
 
 * second stage
-* Vgs3 at 0.45 mA, so load_out rests at load_diode; L=1 keeps its gate near 1 pF
-XM6 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=191 L=1 nf=1 ad=55.39 as=55.39 pd=382.58 ps=382.58
-* gm/ID 13 at 10 uA, 4% under a unit of M7 for its higher Vsd
-XM9 iout iout vdd vdd sky130_fd_pr__pfet_01v8 W=18.6 L=1 nf=1 ad=5.39 as=5.39 pd=37.78 ps=37.78
-* 70 units of 19.4 um for 0.70 mA, in two halves within the widest bin
-XM7a out iout vdd vdd sky130_fd_pr__pfet_01v8 W=679 L=1 nf=1 ad=196.91 as=196.91 pd=1358.58 ps=1358.58
-XM7b out iout vdd vdd sky130_fd_pr__pfet_01v8 W=679 L=1 nf=1 ad=196.91 as=196.91 pd=1358.58 ps=1358.58
+* 260/1 um at 0.45 mA: gm/ID near 14 for gain into the divider
+XM6_1 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_2 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_3 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_4 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_5 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_6 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_7 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_8 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_9 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_10 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM9 iout iout vdd vdd sky130_fd_pr__pfet_01v8 W=18.6 L=1 nf=1 ad=5.394 as=5.394 pd=37.78 ps=37.78
+* 1358/1 um for 0.70 mA
+XM7_1 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_2 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_3 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_4 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_5 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_6 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_7 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_8 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_9 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_10 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_11 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_12 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_13 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
+XM7_14 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
 
-* compensation
-* 0.76 pF for a loop crossover near 5 MHz at beta 0.1
-XCc out load_out sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3
+* compensation, bottom plate on out
+XCc load_out out sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* estimated wire loads
-Cw_out out vss 20f
-Cw_load_out load_out vss 5f
-Cw_load_diode load_diode vss 5f
-Cw_tail tail vss 10f
-Cw_inp inp vss 5f
-Cw_inn inn vss 5f
 .ends preamp_ota
