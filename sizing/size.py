@@ -43,7 +43,7 @@ class Device:
         return self.gm / (2 * math.pi * self.row["ft"])
 
     def line(self):
-        return (f"{self.name:6s} {self.model:14s} W={self.width:8.2f} L={self.length:<4g} "
+        return (f"{self.name:7s} {self.model:14s} W={self.width:8.2f} L={self.length:<4g} "
                 f"ID={self.current * 1e6:7.1f}u gm/ID={self.row['gm_id']:5.2f} "
                 f"gm={self.gm * 1e3:6.3f}m Vgs={self.row['vgs']:.3f} "
                 f"VA={1 / self.row['gds_id']:5.1f} Cgg={self.cgg * 1e12:6.3f}p  * {self.reason}")
@@ -57,7 +57,7 @@ class Figure:
     reason: str
 
     def line(self):
-        return f"{self.name:6s} {self.value:10.4g} {self.unit:6s}  * {self.reason}"
+        return f"{self.name:7s} {self.value:10.4g} {self.unit:6s}  * {self.reason}"
 
 
 @dataclass
@@ -99,7 +99,7 @@ def by_vgs(tables, name, model, table, length, current, vgs, reason):
 
 # Amplifier operating point at tt, rest (out 0.90 V)
 OTA = {
-    "tail": 40e-6,
+    "tail": 70e-6,
     "dac_per_node": 0.5e-6,
     "bias": 10e-6,
     "m7": 0.70e-3,
@@ -109,8 +109,14 @@ OTA = {
     "ref": 0.40,
     "pair_area": 1200.0,
     "pair_length": 4.0,
+    "mirror_width": 56.0,
     "mirror_length": 4.0,
-    "mirror_gm_id": 10.5,
+    "cascode_width": 20.5,
+    "cascode_length": 1.0,
+    "cascode_bias_width": 10.5,
+    "drain_set_width": 3.0,
+    "drain_set_length": 4.0,
+    "m6_width": 260.0,
     "m6_length": 1.0,
     "tail_length": 2.0,
     "tail_gm_id": 14.0,
@@ -122,7 +128,7 @@ OTA = {
     "m9_excess": 1.04,
     "m6_top": 50e-6,
     "beta": 0.1,
-    "crossover": 5e6,
+    "cc_side": 22.0,
     "load": 5e-12,
     "mim_density": 2e-15,
     "mim_edge": 0.15,
@@ -147,41 +153,58 @@ def preamp_ota(tables, plan=OTA):
     pair_width = plan["pair_area"] / plan["pair_length"]
     m1 = by_width(tables, "M1/M2", "pfet_01v8_lvt", "pfet_01v8_lvt_nwell", plan["pair_length"],
                   half, pair_width, "area for offset and flicker, n-well on vdd; gm/ID follows")
-    m3 = by_gm_id(tables, "M3/M4", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["mirror_length"],
-                  mirror_current, plan["mirror_gm_id"],
-                  "gm/ID sets gm3/gm1; L for flicker, matching and gds, mirror pole above 25 MHz")
-    entries += [m1, m3]
+    m3 = by_width(tables, "M3/M4", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["mirror_length"],
+                  mirror_current, plan["mirror_width"],
+                  "wide so that Vgs3 drifts with Vgs6; L for flicker and matching")
+    m3c = by_width(tables, "M3C/M4C", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["cascode_length"],
+                   mirror_current, plan["cascode_width"],
+                   "cascode, short for a small load at the mirror drains")
+    entries += [m1, m3, m3c]
 
-    # Second stage: M6 short for its gate load, at M3's Vgs so load_out rests at load_diode
-    m6 = by_vgs(tables, "M6", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["m6_length"], m6_current,
-                m3.row["vgs"], "Vgs6 = Vgs3 at 0.45 mA, short for a small C1")
+    # Cascode bias
+    m10 = by_width(tables, "M10", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["cascode_length"],
+                   plan["bias"], plan["cascode_bias_width"],
+                   "diode for vbc at 0.57 of the cascode density, Vgs 35 mV lower")
+    m11 = by_width(tables, "M11", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["drain_set_length"],
+                   plan["bias"], plan["drain_set_width"],
+                   "triode below M10 for about 0.2 V on the mirror drains; row assumes saturation")
+    entries += [m10, m11]
+
+    # Second stage
+    m6 = by_width(tables, "M6", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["m6_length"], m6_current,
+                  plan["m6_width"], "gm into the 2 kohm divider, short for a small C1")
     entries.append(m6)
 
     # Current sources
     m8 = by_gm_id(tables, "M8", "pfet_01v8", "pfet_01v8", plan["tail_length"], plan["bias"],
                   plan["tail_gm_id"], "tail diode at high gm/ID, low Vdsat for M5")
-    m5 = by_ratio(tables, "M5", m8, plan["tail"] / plan["bias"], plan["tail"], "4 units of M8")
+    units = plan["tail"] / plan["bias"]
+    m5 = by_ratio(tables, "M5", m8, units, plan["tail"], f"{units:.0f} units of M8")
+    m12 = by_ratio(tables, "M12", m8, 1, plan["bias"], "one unit of M8 into M10")
     m7_unit = by_gm_id(tables, "M7/70", "pfet_01v8", "pfet_01v8", plan["out_length"], plan["bias"],
                        plan["out_gm_id"], "")
     m7 = by_ratio(tables, "M7", m7_unit, plan["m7"] / plan["bias"], plan["m7"],
                   "70 units at gm/ID 13, Vdsat under 0.22 V; loses under 5% from 0.90 to 0.22 V")
     m9 = by_ratio(tables, "M9", m7_unit, 1 / plan["m9_excess"], plan["bias"],
                   "unit width less the 4% that its higher Vsd adds")
-    entries += [m8, m5, m9, m7]
+    entries += [m8, m5, m12, m9, m7]
 
     # Small-signal estimates at rest
-    gain1 = m1.gm / (m1.gds + m3.gds)
+    cascode_gain = m3c.gm / m3c.gds
+    gain1 = m1.gm / (m1.gds + m3.gds / cascode_gain)
     load = 1 / (1 / plan["divider"] + m6.gds + m7.gds)
     gain2 = m6.gm * load
 
-    # Compensation. The Miller integrator gives beta gm1 A2 / (2 pi f ((1 + A2) Cc + C1)),
-    # and A2 is only about 8 into the divider, so Cc comes out below beta gm1 / (2 pi fc).
+    # Compensation
+    # Cc is set on benches/ota_loop.sp (5.26 MHz at 22 um, tt), as the formula reads 14% high.
     c1 = m6.cgg
-    cc = (plan["beta"] * m1.gm * gain2 / (2 * math.pi * plan["crossover"]) - c1) / (1 + gain2)
-    side = math.sqrt(cc / plan["mim_density"]) - plan["mim_edge"]
-    entries.append(Figure("Cc", cc * 1e12, "pF",
-                          "crossover 5 MHz at beta 0.1: (beta gm1 A2 / (2 pi fc) - C1) / (1 + A2)"))
-    entries.append(Figure("Cc W=L", side, "um", "square cap_mim_m3_1 at 2 fF/um2"))
+    cc = plan["mim_density"] * (plan["cc_side"] + plan["mim_edge"]) ** 2
+    crossover = plan["beta"] * m1.gm * gain2 / (2 * math.pi * ((1 + gain2) * cc + c1))
+    entries.append(Figure("Cc", cc * 1e12, "pF", "square cap_mim_m3_1 at 2 fF/um2"))
+    entries.append(Figure("Cc W=L", plan["cc_side"], "um",
+                          "drawn for a crossover near 5 MHz at beta 0.1"))
+    entries.append(Figure("fc", crossover / 1e6, "MHz",
+                          "beta gm1 A2 / (2 pi ((1 + A2) Cc + C1)), 14% over the bench"))
 
     p2 = second_pole(m6, cc, plan["load"])
     m6_top = by_width(tables, "M6", m6.model, m6.table, m6.length, plan["m6_top"], m6.width, "")
@@ -193,12 +216,14 @@ def preamp_ota(tables, plan=OTA):
         Figure("gm1", m1.gm * 1e3, "mS", "pair transconductance"),
         Figure("gm3/gm1", m3.gm / m1.gm, "", "mirror noise and offset weight"),
         Figure("gm6/gm1", m6.gm / m1.gm, "", "times 1/beta, the right-half-plane zero over crossover"),
-        Figure("A1", 20 * math.log10(gain1), "dB", "gm1 / (gds2 + gds4), table gds at 0.5 V"),
+        Figure("A1", 20 * math.log10(gain1), "dB",
+               "gm1 / (gds2 + gds4 / (gm4C ro4C)), near gm1 / gds2; table gds at 0.5 V"),
         Figure("A2", 20 * math.log10(gain2), "dB", "gm6 (2 kohm || ro6 || ro7)"),
         Figure("A0", 20 * math.log10(gain1 * gain2), "dB", "estimate, the testbench measures it"),
         Figure("p2", p2 / 1e6, "MHz", "gm6 Cc / (C1 C2 + Cc (C1 + C2)), C1 = Cgg6"),
         Figure("p2top", p2_top / 1e6, "MHz", "the same with M6 at 50 uA, top of the swing"),
-        Figure("pmir", mirror_pole / 1e6, "MHz", "gm3 / (Cgg3 + Cgg4), junctions left out"),
+        Figure("pmir", mirror_pole / 1e6, "MHz",
+               "gm3 / (Cgg3 + Cgg4), cascode and junctions left out"),
         Figure("sig1", offset_pair * 1e3, "mV", "pair Vth mismatch on the input, one sigma"),
         Figure("sig3", offset_mirror * 1e3, "mV", "mirror Vth mismatch on the input, one sigma"),
         Figure("sigma", math.hypot(offset_pair, offset_mirror) * 1e3, "mV", "untrimmed, one sigma"),

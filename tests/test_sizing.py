@@ -89,23 +89,35 @@ def test_script_rejects_unknown_block():
 
 # The netlist carries the script's sizes (needs the swept tables)
 
-def netlist_widths():
-    widths = {}
+def netlist_groups():
+    """Total width and the lengths of each device group; the shorted dummies XD* are left out."""
+    groups = {}
     for line in (ROOT / "ip" / "preamp_ota.spice").read_text().splitlines():
-        match = re.match(r"X(M\d+|Cc)[a-d]?\s.*\sW=([\d.]+)", line)
-        if match:
-            name = match.group(1)
-            widths[name] = widths.get(name, 0) + float(match.group(2))
-    return widths
+        match = re.match(r"X(M\d+C?|Cc)(?:_\d+)?\s.*\sW=([\d.]+)\s+L=([\d.]+)", line)
+        if not match:
+            continue
+        name, width, length = match.group(1), float(match.group(2)), float(match.group(3))
+        total, lengths = groups.get(name, (0.0, set()))
+        groups[name] = (total + width, lengths | {length})
+    return groups
 
 
 @pytest.mark.skipif(not (DEFAULT_DIR / "pfet_01v8_lvt_nwell_L4.txt").is_file(),
                     reason="gm/ID tables not built")
 def test_netlist_matches_sizing():
     entries = {entry.name: entry for entry in preamp_ota(Tables(), OTA)}
-    widths = netlist_widths()
-    pairs = [("M1/M2", "M1"), ("M3/M4", "M3"), ("M6", "M6"), ("M8", "M8"),
-             ("M5", "M5"), ("M9", "M9"), ("M7", "M7")]
+    groups = netlist_groups()
+    pairs = [("M1/M2", "M1"), ("M1/M2", "M2"), ("M3/M4", "M3"), ("M3/M4", "M4"),
+             ("M3C/M4C", "M3C"), ("M3C/M4C", "M4C"), ("M10", "M10"), ("M11", "M11"),
+             ("M6", "M6"), ("M8", "M8"), ("M5", "M5"), ("M12", "M12"), ("M9", "M9"),
+             ("M7", "M7")]
+    assert set(groups) == {instance for _, instance in pairs} | {"Cc"}
+
     for entry, instance in pairs:
-        assert widths[instance] == pytest.approx(entries[entry].width, rel=0.02), instance
-    assert widths["Cc"] == pytest.approx(entries["Cc W=L"].value, rel=0.02)
+        width, lengths = groups[instance]
+        assert width == pytest.approx(entries[entry].width, rel=0.02), instance
+        assert lengths == {entries[entry].length}, instance
+
+    side, lengths = groups["Cc"]
+    assert lengths == {side}
+    assert side == pytest.approx(entries["Cc W=L"].value, rel=0.02)
