@@ -22,11 +22,27 @@ rref ref_source ref {max(ref_ohm, 1u)}
 xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
 cload out 0 5p
 
+* replica of M6 at the amplifier's node voltages, for its current without naming its devices
+* Ten fingers of 26/1 um, as preamp_ota draws M6.
+egate replica_gate 0 xdut.load_out 0 1
+edrain replica_drain 0 out 0 1
+vreplica replica_drain replica_in 0
+xr1 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr2 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr3 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr4 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr5 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr6 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr7 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr8 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr9 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xr10 replica_in replica_gate 0 0 sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+
 .tran 5n 54u 0 20n
 .control
 set num_threads=1
 save v(out) v(source) v(inp) i(vdd) i(vref) v(vdd) v(xdut.xota.tail) v(xdut.load_diode) v(xdut.load_out)
-+ @m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
++ i(vreplica)
 run
 
 * rest point
@@ -66,10 +82,9 @@ echo "vsd_m2_high = $&vsd_m2_high"
 echo "vsd_m5_low = $&vsd_m5_low"
 echo "vsd_m5_high = $&vsd_m5_high"
 
-* second-stage current at both ends of the swing
-* The device probe needs the schematic names; an extracted OTA renumbers its devices.
-meas tran m6_low avg @m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id] from=40u to=41.9u
-meas tran m6_high avg @m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id] from=52u to=53.9u
+* second-stage current at both ends of the swing, from the replica
+meas tran m6_low avg i(vreplica) from=40u to=41.9u
+meas tran m6_high avg i(vreplica) from=52u to=53.9u
 let m6_low_ua = m6_low*1e6
 let m6_high_ua = m6_high*1e6
 echo "m6_low_ua = $&m6_low_ua"

@@ -2,7 +2,7 @@
 .subckt preamp_ota vdd vss inp inn out itail iout load_diode load_out
 
 * input pair, n-well on vdd, rows ABBA over BAAB, two fingers a unit
-* 300/4 um a side: 1200 um2 for offset and flicker, gm/ID near 14 at 35 uA
+* 300/4 um a side: 1200 um2 for offset and flicker, gm/ID near 13 at 35 uA
 XM1_1 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XM1_2 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
 XM1_3 load_diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
@@ -26,7 +26,7 @@ XDP_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=1
 XDP_4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58
 
 * mirror, interdigitated ABBA
-* 56/4 um a side, wide enough that Vgs3 tracks Vgs6 over temperature
+* 56/4 um a side at gm/ID 12.5, close to M6, so that Vgs3 tracks Vgs6 over temperature
 XM3_1 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM3_2 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM3_3 s3 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -47,7 +47,7 @@ XM4C_1 load_out vbc s4 vss sky130_fd_pr__nfet_01v8_lvt W=10.25 L=1 nf=1 ad=2.972
 XM4C_2 load_out vbc s4 vss sky130_fd_pr__nfet_01v8_lvt W=10.25 L=1 nf=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
 
 * cascode bias
-* M10 copies the cascode's density, M11 in triode sets about 0.2 V on s3 and s4
+* M10 at about half the cascode's density, M11 in triode; s3 and s4 rest near 0.2 V
 XM10 vbc vbc s10 vss sky130_fd_pr__nfet_01v8_lvt W=10.5 L=1 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 XM11 s10 vbc vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
