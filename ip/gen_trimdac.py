@@ -10,7 +10,8 @@ from pathlib import Path
 OUTPUT = Path(__file__).with_name("preamp_trimdac.spice")
 
 BITS = 5
-DIODE_UNITS = 30
+# 24 units give a step near 0.19 mV with the 0.45 mS pair
+DIODE_UNITS = 24
 
 # Unit device, used for the sinks and for the diode
 UNIT_W = 2.5
@@ -55,7 +56,7 @@ def netlist():
         ".subckt preamp_trimdac vdd vss idac trim0 trim1 trim2 trim3 trim4 load_diode load_out",
         "",
         "* bias diode",
-        f"* {DIODE_UNITS} unit devices, so each sink carries idac/{DIODE_UNITS} (33 nA at 1 uA)",
+        f"* {DIODE_UNITS} unit devices, so each sink carries idac/{DIODE_UNITS} ({1000 / DIODE_UNITS:.0f} nA at 1 uA)",
     ]
     for index in range(DIODE_UNITS):
         lines.append(mos(f"Xdiode{index}", "idac", "idac", "vss", "vss", NFET, UNIT_W, UNIT_L))
