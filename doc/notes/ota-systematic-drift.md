@@ -8,6 +8,19 @@ The trim bench without mismatch (`make offset-temperature`, schematic, tt, code 
 
 M6 (L = 1 um, 0.45 mA) is sized to the mirror's Vgs at 27 C, not to its current density and length (see the mirror-length note). The two devices' Vgs then have different temperature coefficients. In the same run, `load_out - load_diode` moves from +17.5 mV at -40 C to -20.9 mV at 85 C, and divided by a first-stage gain of about 125 this is the 0.3 mV of input offset seen above.
 
+## Attempts
+
+With the mirror cascoded, the offset that `load_out - load_diode` causes is about that difference times gds2/gm1, because M1 and M2 then see different drain voltages. Its drift therefore comes from how differently Vgs3 and Vgs6 move with temperature. Each attempt below is the same three-temperature run at tt, code 16, on a candidate netlist (schematic).
+
+| Attempt | load_out - load_diode, -40 to 85 C | Drift |
+|---|---|---|
+| cascode alone, M6 191/1 um | -4 to -52 mV | 2.31 uV/C |
+| M6 a scaled copy of the mirror, both at L = 2 um | 0 to -31 mV | 1.77 uV/C, but A0 57.5 dB at fs_hot |
+| part of M7 on the tail's PTAT gate, so that M6 follows the mirror's current | -36 to -82 mV | 2.37 uV/C |
+| mirror widened to 30/4 um | -2 to -41 mV | 1.61 uV/C |
+
+The mirror carries a PTAT current while M6 carries the flat current less the divider's share, so their densities drift apart. The lever that worked best was the mirror's gm/ID. A wide mirror sits closer to M6's weak-inversion temperature behaviour.
+
 ## Fix
 
-Not applied in the first cut. The ways out are a second stage at the mirror's length and density with its gate capacitance paid for elsewhere (for example a smaller mirror current and a wider pair), or a length for M6 and the mirror at which both sit at the same gm/ID. Either changes the compensation, so it belongs with closing the corners.
+The mirror is 56/4 um a side (gm/ID about 12.5 against M6's 14.8) with a 70 uA tail. `make offset-temperature` (schematic, tt, no mismatch) now reads -60.5, -109.5 and -161.2 uV at -40, 27 and 85 C at code 16, which is 0.73 and 0.89 uV/C over the two halves. The trimmed drift over the 20 seeds is 1.30 uV/C at worst (`signoff run`, schematic).

@@ -21,4 +21,4 @@ The mirror, not the pair, dominates. The pair's gm1 came out at 0.29 mS rather t
 
 ## Fix
 
-Not applied in the first cut. A lower gm/ID in the mirror (longer or narrower M3/M4) lowers gm3 at the cost of headroom at ff_hot, and a larger tail raises gm1 at the cost of supply current and a larger Cc. Both move the compensation, so they are left for closing the corners.
+A lower gm/ID in the mirror would have lowered gm3, but it raises Vgs3 and costs the pair's headroom at the hot crossings (see the crossing-gain note). The tail went from 40 to 70 uA instead, which takes gm1 to about 0.45 mS, and Cc grew to 22 x 22 um to keep the crossover near 5 MHz. The mirror is now wider for the drift fix, so gm3/gm1 is close to 1 and the mirror still carries more than half the noise power. The worst figure is 17.5 nV/rtHz at fs_hot_rhigh and 14.1 at tt (`signoff sim`, schematic), under the 18 nV/rtHz that the stage keeps. The supply current at tt rose from 0.769 to 0.813 mA.
