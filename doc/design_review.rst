@@ -6,7 +6,9 @@ specification before any transistor was sized, looking for failing cases in
 normal operation, at the limits of range and supply, and in the budgets. Every
 fault below was worked through with the kit's model parameters. The fixes are
 part of the architecture, and no limit was eased to make a case pass. A
-second read of the plan later added case 11.
+second read of the plan later added case 11. Cases 12 to 17 come from runs
+of the first cut at crossings that CI did not run, and cases 21 and 22 from
+a read of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -120,37 +122,123 @@ second read of the plan later added case 11.
      - trim unit tests with known drift of either sign. The model and its
        error figure are not built yet; its rule is listed with its pending
        row.
+   * - 12
+     - At ff, 85 C, 1.62 V with R and C low, the whole macro's open-loop
+       gain is 58.98 dB against 60. M2 keeps 0.33 V at the low end of the
+       input, and the first stage gives about 40 dB.
+     - blocker
+     - Mirror cascoded (M3C/M4C with their own bias), so gds4 leaves the
+       first stage's gain. Tail raised to 70 uA and M6 widened to 260/1 um
+       for gm6 and a lower ``load_out``. The crossing is a corner of
+       ``signoff/preamp.toml`` (ff_hot_lv).
+     - rows dc_gain and function at ff_hot_lv in CI, on the extracted
+       core. The run exists.
+   * - 13
+     - At the kit's fs section, 85 C, 1.62 V, the gain is 56.5 dB and the
+       gain over the swing 9.781. The fs section lowers the PMOS threshold
+       and raises the NMOS one, so the pair sits low and the lvt mirror
+       high, and M2 keeps 0.23 V at the low end of the input.
+     - blocker
+     - As case 12. Both fs crossings at 85 C (R and C nominal and high)
+       are corners of the configuration (fs_hot, fs_hot_rhigh), and every
+       crossing is listed in ``doc/crossings.md``.
+     - rows dc_gain and function at fs_hot and fs_hot_rhigh in CI. The
+       run exists.
+   * - 14
+     - Noise at 100 kHz had 5 % to spare at ss_hot and 0.25 % at fs,
+       85 C, 1.62 V with R high (19.95 nV/rtHz). The tail follows the
+       core current, so heat and high R lower gm1, and the mirror adds as
+       much as the pair.
+     - major
+     - Tail at 70 uA for gm1 near 0.45 mS, Cc enlarged to keep the
+       crossover. The stage keeps 18 nV/rtHz at every corner and
+       crossing.
+     - rows noise_100k and noise_1k at every corner of the configuration,
+       with each device's share. The run exists.
+   * - 15
+     - The transient bench reads M6's current from its schematic device
+       name, which the extracted core renames, so the function rows would
+       fail at every corner.
+     - major
+     - M6's current comes from a replica of M6 driven by the node
+       voltages of ``load_out`` and ``out``.
+     - rows function and function_tt on the extracted core in CI. The
+       run exists.
+   * - 16
+     - M6 and the mirror at different lengths and densities give about
+       -2.4 uV/C of systematic drift, and the trimmed drift over 20 seeds
+       reached 2.98 uV/C against the stretch row's 3.
+     - minor (stretch row)
+     - Mirror widened to 56/4 um, close to M6's gm/ID, with the cascode
+       in place. Four other attempts are in the drift note.
+     - ``make offset-temperature`` (0.73 and 0.89 uV/C, schematic) and
+       the stretch row drift_trimmed over 20 seeds. Both runs exist.
+   * - 17
+     - The supply current follows 1/R by design, so a part with R low
+       draws well above the typical figure (0.96 mA for tt transistors
+       with R low) and a user has no spread to budget with.
+     - minor
+     - The datasheet gives min, typ and max over the corners and
+       crossings. No limit changes.
+     - the crossing runs in ``doc/crossings.md`` give the spread. The
+       datasheet does not exist yet.
+   * - 21
+     - A layout fault aimed at a row of the whole macro's configuration
+       ends in errors, because a layout that does not match keeps only the
+       net names labelled in its top cell, and the benches probe inner
+       nets such as the pair's tail.
+     - major
+     - The layout fault is a fault of ``signoff/preamp_ota.toml`` that
+       must fail lvs. Every inner net a bench probes (``tail``) is
+       labelled in the top cell.
+     - ``signoff run signoff/preamp_ota.toml``, fault caught by lvs.
+   * - 22
+     - The Miller capacitor's plates disagree between plan and netlist.
+       Written ``XCc out load_out``, the top plate is on ``out``, so a
+       layout with met3 on ``out`` fails LVS, and one drawn to the netlist
+       puts the bottom plate's parasitic on the high-impedance
+       ``load_out``.
+     - minor
+     - The netlist writes ``XCc load_out out`` and the layout puts the
+       met3 bottom plate on ``out``.
+     - lvs of ``signoff/preamp_ota.toml``.
 
 Departures from the plan
 ------------------------
 
-The first cut on transistors departs from the plan in four places. Each is
-written up in ``doc/notes`` with its cause and waits for the same review as
-any other change to the architecture.
+The design as it now stands departs from the plan in the places below. Each
+is written up in ``doc/notes`` with its cause and waits for the same review
+as any other change to the architecture.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
 
    * - Plan
-     - First cut
+     - Design
      - Cost
+   * - NMOS mirror M3/M4 without cascodes, tail of four 10 uA units
+     - low-voltage cascodes M3C/M4C on the mirror, biased by M10/M11 from
+       one more tail unit (M12); tail of seven 10 uA units (70 uA), so
+       the open-loop gain holds at the hot crossings
+     - supply current at tt 0.813 mA against 0.78 in the budget, and
+       0.96 to 1.0 mA with R low
    * - M6 at the mirror's current density and length
-     - M3/M4 at L = 4 um, M6 at L = 1 um sized to the mirror's Vgs at
-       27 C, because M6 at L = 4 um would put about 10 pF on the first
-       stage's output
-     - systematic offset drifts about -2.4 uV/C, so the trimmed drift sits
-       at 2.2 to 3.0 uV/C against the stretch row's 3
+     - M6 260/1 um at gm/ID near 15, mirror 56/4 um at gm/ID near 12.5, so
+       that the two Vgs drift together and M6 keeps its gain into the
+       divider. M6 at L = 4 um would put about 10 pF on the first stage's
+       output
+     - systematic offset of about -0.1 mV at tt, within the trim's range
    * - preamp_bias in nfet_01v8, pfet_01v8 and res_high_po
      - core mirror and the Vgs/R branch's diode in pfet_01v8_lvt, because
        pfet_01v8 there leaves the core short of headroom below 1.6 V at
        ss_cold
-     - none seen at the five corners
+     - none seen at the corners and crossings
    * - pair of about 900 um2, gm1 0.35 mS, Cc about 1.1 pF
-     - 300/4 um pair (1200 um2), gm1 0.29 mS at tt, Cc 0.76 pF for a
-       crossover of 4.4 MHz
-     - input noise 16.5 nV/rtHz at tt against the plan's 13
-   * - trim step 0.19 mV a code
-     - about 0.23 mV a code, because gm1 is lower
-     - range about +/-3.6 mV; the procedure's check on the slope (0.19 mV
-       within a factor of 1.5) still holds
+     - 300/4 um pair (1200 um2), gm1 about 0.45 mS at tt, Cc 22 x 22 um
+       (about 1 pF) for a crossover near 5 MHz
+     - the pair's 3.7 pF of gate loads the inputs, and phase margin
+       stays above 68 degrees
+   * - trim step 0.19 mV a code, 30 diode units
+     - 24 diode units, because gm1 is higher, for a step of 0.19 mV
+     - the DAC draws 1.29 uA in place of 1.03
