@@ -5,14 +5,14 @@ BENCHES = transient startup loop closed noise trim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps all tables sizes netlists sim test signoff check ref-sweep offset-temperature clean
+.PHONY: deps all tables sizes netlists gds layout-png sim test signoff check ref-sweep offset-temperature clean
 
-all: tables netlists
+all: tables netlists gds
 
 # Python packages the scripts and tests import
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, gdstk; assert gdstk.__version__ == '1.0.3'" 2>/dev/null || \
+		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q numpy pytest gdstk==1.0.3
 
 tables: deps
 	$(PYTHON) -m sizing.sweep
@@ -25,6 +25,13 @@ netlists: ip/preamp_trimdac.spice
 ip/preamp_trimdac.spice: ip/gen_trimdac.py
 	$(PYTHON) ip/gen_trimdac.py
 
+# drawn core, built from its script before every sign-off
+gds: deps
+	$(PYTHON) layout/preamp_ota.py build/gds/preamp_ota.gds
+
+layout-png: gds
+	$(PYTHON_EXE) layout/render.py build/gds/preamp_ota.gds doc/preamp_ota_layout.png
+
 # whole macro at the typical corner, one bench after another
 sim: deps netlists
 	@for bench in $(BENCHES); do \
@@ -34,7 +41,7 @@ sim: deps netlists
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all gds
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
