@@ -2,10 +2,12 @@
 
 PYTHON ?= python3
 BENCHES = transient startup loop closed noise trim
+CROSSINGS = ff_hot_lv fs_hot fs_hot_rhigh ss_cold_hv ss_hot_hv sf_cold sf_hot fs_cold \
+	tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps all tables sizes netlists gds layout-png sim test signoff check ref-sweep offset-temperature clean
+.PHONY: deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep offset-temperature clean
 
 all: tables netlists gds
 
@@ -54,6 +56,14 @@ check: test signoff
 # recorded runs outside CI
 ref-sweep: netlists
 	signoff sim signoff/preamp.toml transient --corner tt --at ref_ohm=0,1,2,5
+
+# every crossing, one bench at a time (doc/crossings.md)
+crossings: netlists gds
+	@for corner in $(CROSSINGS); do \
+		for bench in loop noise closed transient startup; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
 
 offset-temperature: netlists
 	signoff sim signoff/preamp.toml trim --corner tt --samples 0

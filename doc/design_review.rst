@@ -30,10 +30,9 @@ a read of the plan for the drawn core.
        ff_hot and at ff, 85 C, 1.62 V; M5 keeps 0.25 V at ss_cold with the
        input at 0.50 V.
      - transient bench prints Vsd of M1, M2 and M5 at both input extremes;
-       rows function and dc_gain at every corner. The ff, 85 C, 1.62 V
-       crossing was run on the amplifier's own bench only (load nodes
-       0.32 V under the source, A0 59.9 dB); the whole-macro run is listed
-       as pending.
+       rows function and dc_gain at every corner, including the ff, 85 C,
+       1.62 V crossing (ff_hot_lv), which is now a corner of the
+       configuration.
    * - 2
      - At ss_cold with the output at 1.40 V, a PTAT/R bias leaves M7 with
        0.49 mA against the divider's 0.45 mA, so M6 starves and the gain
@@ -43,7 +42,8 @@ a read of the plan for the drawn core.
        1/R like the divider, and its length holds its current down to
        0.22 V across it.
      - row function at ss_cold and ff_cold; the transient bench prints the
-       output levels and M6's current at both ends of the swing.
+       output levels and M6's current (from a replica, case 15) at both
+       ends of the swing.
    * - 3
      - Every ohm between Rg and the 0.40 V source costs 0.45 % of gain, and
        an ideal bench source hides it. The ref pin sinks up to 0.61 mA.
@@ -52,8 +52,8 @@ a read of the plan for the drawn core.
        0.2 ohm, estimated strap and link resistance in the netlists, every
        bench feeding ref through 1 ohm.
      - row function at every corner; ``make ref-sweep`` at tt gives a gain
-       of 9.913, 9.869, 9.826 and 9.698 at 0, 1, 2 and 5 ohm (-0.44 % per
-       ohm, schematic).
+       of 9.953, 9.909, 9.865 and 9.736 at 0, 1, 2 and 5 ohm (-0.44 % per
+       ohm, extracted core).
    * - 4
      - An nfet_01v8 mirror puts 8.5 to 9.6 nV/rtHz of flicker on the input
        at 100 kHz, which takes the total to 20 nV/rtHz at ss_hot.
@@ -103,8 +103,9 @@ a read of the plan for the drawn core.
      - major
      - M6 at the mirror's current density and length.
      - trim bench (raw_offset_uv); ``make offset-temperature`` at tt
-       without mismatch reads -11, -156 and -307 uV at -40, 27 and 85 C
-       (schematic), about -2.4 uV/C. See the departure for M6 below.
+       without mismatch reads -60.5, -109.5 and -161.2 uV at -40, 27 and
+       85 C (extracted core), under 0.9 uV/C. See the departure for M6
+       below and case 16.
    * - 10
      - With the DAC unit and the tail from one PTAT source, the trim
        correction drifts about 30 % over temperature, so large trims miss
