@@ -69,8 +69,8 @@ a read of the plan for the drawn core.
      - Pair area set by the offset and flicker budgets (about 900 um2),
        6 degrees carried for these nodes, 60 degrees kept everywhere.
      - row phase_margin at every corner, at rest. With the input at
-       0.50 V it was run on the amplifier's own bench only (73.8 degrees at
-       ff_cold).
+       0.50 V it was run on the first cut's own amplifier bench only
+       (73.8 degrees at ff_cold).
    * - 6
      - Referring offset to the 0.40 V end reads gain error as offset: a
        perfect part at A0 = 2000 reads +251 uV and gets mistrimmed.
