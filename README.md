@@ -5,16 +5,16 @@ zinc-bridge is a hard macro for a SKY130 pressure-sensor chip. It amplifies a re
 The bridge arrives at a 0.45 V common mode through about 1 kohm. The feedback divider returns to a 0.40 V reference, so the output rests at 0.90 V and swings from 0.40 V to 1.40 V.
 
 ```
-                +----------------+  itail   +------------------------------+
-                |  preamp_bias   |--------->|          preamp_ota          |
-                | beta multiplier|  iout    | M1/M2 lvt pair, M5 tail      |
-                | + Vgs/R branch |--------->| M3/M4 lvt mirror, M6 CS,     |
-                |   + start-up   |          | M7 load, Cc cap_mim_m3_1     |
-                +-------+--------+          |                              |
-                        | idac     inp o--->| +                        out |---+---o out
-                        v                   |                              |   |  5 pF SAR
-                +----------------+    +---->| - inn                        |   |
-  trim0..4 o--->| preamp_trimdac |    |     +--load_diode------load_out----+   |
+                +----------------+  itail   +==============================+
+                |  preamp_bias   |--------->||   preamp_ota  (drawn)      ||
+                | beta multiplier|  iout    || M1/M2 lvt pair (CC), M5    ||
+                | + Vgs/R branch |--------->|| M3/M4 mirror + cascodes,   ||
+                |   + start-up   |          || M6 CS, M7 load, Cc mim     ||
+                +-------+--------+          ||                            ||
+                        | idac     inp o--->|| +                      out ||---+---o out
+                        v                   ||                            ||   |  5 pF SAR
+                +----------------+    +---->|| - inn                      ||   |
+  trim0..4 o--->| preamp_trimdac |    |     +==load_diode=====load_out=====+   |
                 +-------+--------+    |            ^               ^           |
                         +-------------|------------+---------------+           |
                                       | fb  +------------------+               |
@@ -24,41 +24,51 @@ The bridge arrives at a 0.45 V common mode through about 1 kohm. The feedback di
                                                       o ref (0.40 V)
 ```
 
+`preamp_ota` (double border) is drawn and every sign-off run simulates it from its extraction. The bias, DAC and divider are still simulated from their schematics.
+
+![preamp_ota layout, 83.6 x 149.3 um](doc/preamp_ota_layout.png)
+
+The amplifier's layout (`layout/preamp_ota.py`, picture rendered from the GDS by `layout/render.py`) holds the common-centroid pair (rows ABBA over BAAB, with well taps down its centre), the interdigitated mirror under its cascodes, M6 in its own p-tap ring under the Miller capacitor, and the tail and M7 in the same n-well as the pair.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/preamp.toml` on the schematic netlists (no block is drawn yet), with the estimated wire loads and junction areas in the netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff.
+The table comes from `signoff run signoff/preamp.toml` in CI: the whole macro with `preamp_ota` from its Magic extraction (capacitance only) and the other three blocks from their schematics, at the five locked corners and three crossings that CI keeps. signoff marks these rows "on the schematic" because three of the four blocks are schematic; its note and its netlist folder show the amplifier taken from the layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff, and the crossings ff_hot_lv (ff, 85 C, 1.62 V, R and C low), fs_hot and fs_hot_rhigh (the kit's fs section, 85 C, 1.62 V, R and C nominal and high).
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Input noise at 100 kHz | at most 20 nV/rtHz | 16.5 | 18.95 | ss_hot | met, schematic |
-| Input noise at 1 kHz | at most 150 nV/rtHz | 56.6 | 64.3 | ff_hot | met, schematic |
-| Loop phase margin, gain 10, 5 pF | at least 55 deg | 75.6 | 72.2 | ff_hot | met, schematic |
-| Open-loop DC gain, divider loading | at least 60 dB | 62.5 | 60.3 | ff_hot | met, schematic |
-| Closed-loop -3 dB bandwidth | at least 3 MHz | 5.98 | 4.78 | ss_cold | met, schematic |
-| Gain over the full swing, from power-up | 9.8 to 10.2 | 9.869 | 9.842 | ff_hot | met, schematic |
-| Supply current at rest | at most 0.9 mA | 0.769 | | tt only | met, schematic |
-| Start-up settling, 1 us and 1000 us ramps | at most 20 us | 1.49 | 2.16 | ss_cold, 1 us | met, schematic |
-| Offset after trim, 20 seeds | at most 600 uV | | 123 | seed 9 | met, schematic |
-| Offset before trim, sigma of 20 seeds | reported | 861 uV | | | stretch, schematic |
-| Drift after trim, 20 seeds | at most 3 uV/C | | 2.98 | seed 5 | stretch, met, schematic |
+| Input noise at 100 kHz | at most 20 nV/rtHz | 14.20 | 17.52 | fs_hot_rhigh | met, extracted core |
+| Input noise at 1 kHz | at most 150 nV/rtHz | 41.0 | 48.6 | ff_hot_lv | met, extracted core |
+| Loop phase margin, gain 10, 5 pF | at least 55 deg | 71.5 | 68.7 | ff_hot | met, extracted core |
+| Open-loop DC gain, divider loading | at least 60 dB | 68.4 | 61.3 | fs_hot | met, extracted core |
+| Closed-loop -3 dB bandwidth | at least 3 MHz | 7.11 | 5.32 | fs_hot_rhigh | met, extracted core |
+| Gain over the full swing, from power-up | 9.8 to 10.2 | 9.909 | 9.847 | fs_hot | met, extracted core |
+| Supply current at rest | at most 0.9 mA | 0.813 | | tt only | met, extracted core |
+| Start-up settling, 1 us and 1000 us ramps | at most 20 us | 1.59 | 2.39 | ss_cold, 1 us | met, extracted core |
+| Offset after trim, 20 seeds | at most 600 uV | | 95 | seed 9 | met, extracted core |
+| Offset before trim, sigma of 20 seeds | reported | 639 uV | | | stretch, extracted core |
+| Drift after trim, 20 seeds | at most 3 uV/C | | 1.48 | seed 8 | stretch, met, extracted core |
 | Model noise against transistors | at most 15 % | | | | not built yet |
 
-The margins are thin in three places: DC gain at ff_hot, noise at ss_hot and drift after trim. The design notes in `doc/notes` give their causes. The planted fault (the start-up device's gate tied to vss) is caught by the start-up row.
+The drawn amplifier has a configuration of its own, `signoff/preamp_ota.toml`, which passes Magic and KLayout DRC, netgen LVS and the extraction, and holds the amplifier alone (ideal bias currents, the divider as its load) to an open-loop gain of at least 62 dB: 68.6 dB at tt, 70.2 at ss_cold and 66.7 at ff_hot on the extraction. Its planted layout fault (one pair unit's drain strapped to the other side) is caught by LVS.
+
+Nine more crossings (slow at the high supply, both skewed processes, passives against transistors) were run once outside CI with `make crossings` and are recorded in `doc/crossings.md`. Every row is met there too, with at least 61.3 dB of open-loop gain, at most 17.5 nV/rtHz of noise and at least 68.7 degrees of phase margin. Without mismatch the offset drifts 0.73 and 0.89 uV/C over the two halves of the temperature range (`make offset-temperature`, extracted core). The planted circuit fault (the start-up device's gate tied to vss) is caught by the start-up row. CI takes about 2.5 minutes on 8 cores.
+
+The design changes that closed the crossings are in `doc/notes` and the review table in `doc/design_review.rst`.
 
 ## Getting started
 
-The machine needs ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 and the `signoff` command on the PATH. Two commands do the rest, including the Python packages (numpy and pytest):
+The machine needs ngspice, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 and the `signoff` command on the PATH. Two commands do the rest, including the Python packages (numpy, pytest and gdstk 1.0.3):
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the generated netlists and runs every bench on the whole macro at tt, printing its figures |
-| `make check` | builds the gm/ID tables and netlists, runs the project's tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make check` | builds the gm/ID tables, netlists and the amplifier's GDS, runs the project's tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-`.ci/run` calls `make check`. Other targets are `make sizes` (device sizes from the gm/ID tables), `make ref-sweep` (gain against the resistance in the reference path) and `make offset-temperature` (offset at -40, 27 and 85 C without mismatch).
+`.ci/run` calls `make check`. Other targets are `make gds` (the amplifier's layout into `build/gds/`), `make layout-png` (the layout picture), `make sizes` (device sizes from the gm/ID tables), `make crossings` (every bench at the crossings of `benches/crossings.toml`), `make ref-sweep` (gain against the resistance in the reference path) and `make offset-temperature` (offset at -40, 27 and 85 C without mismatch).
 
 ## Sign-off
 
-`signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, a run ends in SIGNOFF OPEN at best. Today it ends in SIGNOFF OPEN, with the model's agreement row not built yet. The pending file also lists the parts of the specification that do not exist yet (the drawn core, two of the planted faults, the crossing runs and the datasheet).
+`signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. There are two configurations. `signoff/preamp.toml` (kind models) holds every locked row on the whole macro, and today ends in SIGNOFF OPEN, because the model's agreement row is not built yet. `signoff/preamp_ota.toml` (kind analog) signs off the drawn amplifier alone and ends in SIGNOFF PASS. While any row or part stands in `signoff/pending`, a run ends in SIGNOFF OPEN at best. The pending file also lists the parts of the specification that do not exist yet (the model's circuit fault and the datasheet).
 
 The macro contains no synthesised logic, because the trim code arrives on static pins. No OpenROAD flow, Icarus reset test or logic fault applies to it.
 
@@ -79,8 +89,9 @@ The macro contains no synthesised logic, because the trim code arrives on static
 |---|---|
 | `ip/` | one hand-written subcircuit a file; `preamp_trimdac.spice` is typed out by `gen_trimdac.py`; `preamp.spice` is the top level, included by the benches |
 | `sizing/` | gm/ID and fT sweeps and the sizing script |
-| `benches/` | the sign-off benches, and each block's own testbench in `blocks/` |
+| `benches/` | the sign-off benches, the crossing corners (`crossings.toml`), and each block's own testbench in `blocks/` |
 | `trim/` | the production trim procedure and its bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the gdstk script that draws `preamp_ota`, and the script that renders its picture |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the crossing runs, the design notes and the layout picture |
