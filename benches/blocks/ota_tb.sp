@@ -14,8 +14,8 @@ Xdut vdd 0 inp inn out itail iout load_diode load_out preamp_ota
 * bias and trim DAC at mid-code
 Iitail itail 0 10u
 Iiout iout 0 {iout_sink}
-Idac_diode load_diode 0 0.5u
-Idac_out load_out 0 0.5u
+Idac_diode load_diode 0 0.65u
+Idac_out load_out 0 0.65u
 
 * bridge source, the 1 kohm kept out of the noise
 Vsrc src 0 {vin} ac 0
@@ -46,11 +46,11 @@ let vsd_m2 = tail_v - v(load_out)
 let vsd_m5 = vdd_v - tail_v
 let load_diode_v = v(load_diode)
 let load_out_v = v(load_out)
-let i_m6_ua = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let i_m7_ua = abs(@m.xdut.xm7a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xm7b.msky130_fd_pr__pfet_01v8[id])*1e6
-let gm1_ms = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
-let gm3_ms = @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
-let gm6_ms = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+let i_m6_ua = 10*@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let i_m7_ua = abs(14*@m.xdut.xm7_1.msky130_fd_pr__pfet_01v8[id])*1e6
+let gm1_ms = 8*@m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
+let gm3_ms = 4*@m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
+let gm6_ms = 10*@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
 let amp_offset_uv = (v(inp) - v(inn))*1e6
 let idd_ma = -i(vdd)*1e3
 print out_v vsd_m1 vsd_m2 vsd_m5 load_diode_v load_out_v i_m6_ua i_m7_ua gm1_ms gm3_ms gm6_ms amp_offset_uv idd_ma
@@ -108,8 +108,8 @@ foreach name rest low high starved
   end
   let h_vsd_m5 = v(vdd) - h_tail
   let h_vsd_m7 = v(vdd) - h_out
-  let h_m6 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-  let h_m7 = abs(@m.xdut.xm7a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xm7b.msky130_fd_pr__pfet_01v8[id])*1e6
+  let h_m6 = 10*@m.xdut.xm6_1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+  let h_m7 = abs(14*@m.xdut.xm7_1.msky130_fd_pr__pfet_01v8[id])*1e6
   let h_vsd_m1 = h_tail - v(load_diode)
   let h_vsd_m2 = h_tail - v(load_out)
   echo "vin_$name = $&vcase"
