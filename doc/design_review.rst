@@ -192,7 +192,8 @@ a read of the plan for the drawn core.
      - The layout fault is a fault of ``signoff/preamp_ota.toml`` that
        must fail lvs. Every inner net a bench probes (``tail``) is
        labelled in the top cell.
-     - ``signoff run signoff/preamp_ota.toml``, fault caught by lvs.
+     - ``signoff run signoff/preamp_ota.toml``, fault caught by lvs. The
+       run exists and is part of CI.
    * - 22
      - The Miller capacitor's plates disagree between plan and netlist.
        Written ``XCc out load_out``, the top plate is on ``out``, so a
@@ -202,7 +203,7 @@ a read of the plan for the drawn core.
      - minor
      - The netlist writes ``XCc load_out out`` and the layout puts the
        met3 bottom plate on ``out``.
-     - lvs of ``signoff/preamp_ota.toml``.
+     - lvs of ``signoff/preamp_ota.toml``, which passes in CI.
 
 Departures from the plan
 ------------------------
