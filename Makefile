@@ -43,7 +43,7 @@ sim: deps netlists
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all gds
+signoff: all
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \

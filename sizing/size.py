@@ -100,7 +100,7 @@ def by_vgs(tables, name, model, table, length, current, vgs, reason):
 # Amplifier operating point at tt, rest (out 0.90 V)
 OTA = {
     "tail": 70e-6,
-    "dac_per_node": 0.5e-6,
+    "dac_per_node": 0.65e-6,
     "bias": 10e-6,
     "m7": 0.70e-3,
     "divider": 2000.0,
