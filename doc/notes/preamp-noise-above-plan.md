@@ -21,4 +21,4 @@ The mirror, not the pair, dominates. The pair's gm1 came out at 0.29 mS rather t
 
 ## Fix
 
-A lower gm/ID in the mirror would have lowered gm3, but it raises Vgs3 and costs the pair's headroom at the hot crossings (see the crossing-gain note). The tail went from 40 to 70 uA instead, which takes gm1 to about 0.45 mS, and Cc grew to 22 x 22 um to keep the crossover near 5 MHz. The mirror is now wider for the drift fix, so gm3/gm1 is close to 1 and the mirror still carries more than half the noise power. The worst figure is 17.5 nV/rtHz at fs_hot_rhigh and 14.1 at tt (`signoff sim`, schematic), under the 18 nV/rtHz that the stage keeps. The supply current at tt rose from 0.769 to 0.813 mA.
+A lower gm/ID in the mirror would have lowered gm3, but it raises Vgs3 and costs the pair's headroom at the hot crossings (see the crossing-gain note). The tail went from 40 to 70 uA instead, which takes gm1 to about 0.45 mS, and Cc grew to 22 x 22 um to keep the crossover near 5 MHz. The mirror is now wider for the drift fix, so gm3/gm1 is close to 1 and the mirror still carries more than half the noise power. The worst figure is 17.5 nV/rtHz at fs_hot_rhigh and 14.2 at tt (`signoff run`, extracted core), under the 18 nV/rtHz that the stage keeps. The supply current at tt rose from 0.769 to 0.813 mA.
