@@ -4,10 +4,13 @@ PYTHON ?= python3
 BENCHES = transient startup loop closed noise trim
 CROSSINGS = ff_hot_lv fs_hot fs_hot_rhigh ss_cold_hv ss_hot_hv sf_cold sf_hot fs_cold \
 	tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
+CURVES = curve_noise curve_loop curve_closed curve_trim curve_startup curve_step curve_psrr
+MATPLOTLIB = 3.11.2
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep offset-temperature clean
+.PHONY: deps plot-deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep \
+	offset-temperature plots curves-corners model-records clean
 
 all: tables netlists gds
 
@@ -15,6 +18,10 @@ all: tables netlists gds
 deps:
 	@$(PYTHON) -c "import numpy, pytest, gdstk; assert gdstk.__version__ == '1.0.3'" 2>/dev/null || \
 		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q numpy pytest gdstk==1.0.3
+
+plot-deps:
+	@$(PYTHON) -c "import matplotlib; assert matplotlib.__version__ == '$(MATPLOTLIB)'" 2>/dev/null || \
+		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
 
 tables: deps
 	$(PYTHON) -m sizing.sweep
@@ -67,6 +74,34 @@ crossings: netlists gds
 
 offset-temperature: netlists
 	signoff sim signoff/preamp.toml trim --corner tt --samples 0
+
+# datasheet curves at tt, drawn into doc/plots
+plots: netlists gds plot-deps
+	@for bench in $(CURVES); do \
+		signoff sim benches/curves.toml $$bench --corner tt -j 1 --out build/curves/$$bench || exit 1; \
+	done
+	$(PYTHON) doc/plots/plot.py
+
+# settling and supply rejection at every corner of the sign-off configuration
+curves-corners: netlists gds
+	@corners=$$($(PYTHON) -m benches.corners signoff/preamp.toml) || exit 1; \
+	for corner in $$corners; do \
+		for bench in curve_step curve_psrr; do \
+			signoff sim benches/curves.toml $$bench --corner $$corner -j 1 \
+				--out build/curves/corners/$$corner/$$bench || exit 1; \
+		done; \
+	done
+	$(PYTHON) -m benches.settling_psrr signoff/preamp.toml build/curves/corners doc/records/settling-psrr.md
+
+# model records over the swing, the noise band and 1000 trim seeds, at every corner (doc/records)
+model-records: netlists gds
+	@corners=$$($(PYTHON) -m benches.corners signoff/preamp.toml) || exit 1; \
+	mkdir -p build/records/model; \
+	for corner in $$corners; do \
+		signoff sim signoff/preamp.toml model --corner $$corner -j 1 --out build/records/model-runs/$$corner || exit 1; \
+		cp build/records/model-runs/$$corner/spec/model/$$corner/model_parameters.json build/records/model/$$corner.json || exit 1; \
+	done; \
+	$(PYTHON) -m model.records build/records/model doc/records $$corners
 
 clean:
 	rm -rf build

@@ -7,8 +7,8 @@ normal operation, at the limits of range and supply, and in the budgets. Every
 fault below was worked through with the kit's model parameters. The fixes are
 part of the architecture, and no limit was eased to make a case pass. A
 second read of the plan later added case 11. Cases 12 to 17 come from runs
-of the first cut at crossings that CI did not run, and cases 21 and 22 from
-a read of the plan for the drawn core.
+of the first cut at crossings that CI did not run, and cases 18 to 22 from
+a read of the plan for the drawn core and the model.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,49 @@ a read of the plan for the drawn core.
      - minor
      - The datasheet gives min, typ and max over the corners and
        crossings. No limit changes.
-     - the crossing runs in ``doc/crossings.md`` give the spread. The
-       datasheet does not exist yet.
+     - the crossing runs in ``doc/crossings.md`` give the spread, and
+       the datasheet's electrical table carries it (0.81 mA typical, 0.97
+       to 1.00 mA with R low, 0.68 mA at ff_hot_rc_high).
+   * - 18
+     - A model that takes the amplifier's noise whole from the
+       amplifier's own .noise is compared with itself. The pair and
+       mirror carry about 91 % of the noise power at tt, so leaving out or
+       doubling every other term still lands within the row's 15 %.
+     - major
+     - The model builds the amplifier's term from gm1 and gm3 (node-level
+       small-signal runs of the amplifier biased by the bias block) and
+       from each unit's thermal factor and flicker coefficient and slope
+       (.noise of one pair unit and one mirror unit at their own bias).
+     - ``tests/test_model.py``: with the gm3/gm1 term left out the tt
+       record reads 8.4 against 13.9 nV/rtHz, 40 % low. Row model_noise
+       at every corner in CI (0.2 to 0.8 %).
+   * - 19
+     - The planned model fault cannot be caught. A wrong diode count in
+       the DAC keeps the step inside the procedure's 127 to 285 uV window
+       from 25 to 54 units, and a grosser count makes the trim bench exit
+       non-zero, which counts as an error and not as a catch. A change to
+       the drawn core's netlist is not simulated once its extraction
+       stands in.
+     - major
+     - The planted slip is in a block simulated from its netlist: Rg
+       drawn as two units in parallel (300 ohm), so the gain falls to
+       1 + 1800/301 = 6.98, the function rows miss by value and the
+       model's gain moves with the divider.
+     - fault ``tests/faults/divider_rg_two_units.patch`` of
+       ``signoff/preamp.toml``, caught by spec:function in CI.
+   * - 20
+     - A single A0 cannot give the gain over the swing. M6's current
+       falls several times from the bottom of the swing to the top, so A
+       falls near 1.40 V (68.4 dB at rest, 63.5 dB at the top at tt), and
+       an A0 taken without the divider's load overstates it.
+     - major
+     - The model reads A(Vout) at 11 levels from a DC sweep of the
+       amplifier loaded by the divider block and integrates the input
+       over the swing for its end-point gain.
+     - project row model_gain (at most 0.2 % from the whole macro's
+       end-point gain) at every corner in CI, and the fine sweep in
+       ``doc/records/model-gain.md``. The design's A is high enough that
+       a single A0 would read only about 0.04 % differently at tt.
    * - 21
      - A layout fault aimed at a row of the whole macro's configuration
        ends in errors, because a layout that does not match keeps only the

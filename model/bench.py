@@ -1,0 +1,423 @@
+"""Model bench: block simulations for the model's parameters, the model, and the whole macro beside it."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from benches.noise_shares import RawError, read_raw
+from model import preamp
+from model.preamp import ModelError
+
+LEVELS = [round(0.40 + 0.01*k, 2) for k in range(11)]
+REST_INPUT = 0.45
+TESTER_INPUTS = (0.44, 0.45, 0.46)
+REST_OUTPUT = 0.90
+SENSE_OHM = 1.0
+REF_PORT_OHM = 1.0
+THERMAL_AT = 100e3
+FLICKER_AT = (10.0, 1e3)
+COMPARE_AT = (1e3, 100e3)
+NOISE_SWEEP = "dec 10 10 10meg 1"
+CODE_PINS = 5
+END_CODES = (0, 31)
+REST_NODES = ("inp", "fb", "out", "xota.tail", "load_diode", "load_out", "itail", "iout", "xota.s3")
+
+PAIR_UNIT = "sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58"
+MIRROR_UNIT = "sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def trim_pins(code, vdd):
+    return [f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(CODE_PINS)]
+
+
+def set_code(code, vdd):
+    return [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(CODE_PINS)]
+
+
+def deck(title, header, netlist, vdd, circuit, control):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f"vdd vdd 0 {vdd}"]
+    lines += circuit + [".control", "set num_threads=1", "set filetype=ascii"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def amplifier(vdd, holds=None):
+    """Amplifier block biased by the bias block, trim DAC at mid-code, loaded by the divider."""
+    lines = trim_pins(preamp.MID_CODE, vdd) + [
+        f"vsource source 0 dc {REST_INPUT} ac 0",
+        "rsource source inp 1k",
+        "vref ref_source 0 0.40",
+        f"rref ref_source ref {REF_PORT_OHM}",
+        "xbias vdd 0 itail iout idac preamp_bias",
+        "xota vdd 0 inp fb out itail iout load_diode load_out preamp_ota",
+        "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 load_diode load_out preamp_trimdac",
+        "xdivider out fb ref 0 preamp_divider",
+    ]
+    # load nodes held at their rest voltages, so small signals there become currents
+    for node, value in (holds or {}).items():
+        lines.append(f"vhold_{node} {node} 0 dc {value:.9g} ac 0")
+    return lines
+
+
+def levels_control():
+    control = ["op"]
+    for node in REST_NODES:
+        control += [f"let node_value = v({node})", f'echo "rest {node} $&node_value"']
+    control.append("alter vsource acmag = 1")
+    for level in LEVELS:
+        control += [
+            f"alter vsource dc = {level}",
+            "op",
+            "let level_out = v(out)",
+            f'echo "level {level} $&level_out"',
+            "ac lin 1 1 1",
+            "let loop_a = v(out)/(v(inp) - v(fb))",
+            "let a_real = real(loop_a)",
+            "let a_imag = imag(loop_a)",
+            f'echo "open_loop {level} $&a_real $&a_imag"',
+        ]
+    return control
+
+
+def small_signal_control():
+    return [
+        "alter vsource acmag = 1",
+        "ac lin 1 1 1",
+        "let pair_gm = mag(i(vhold_load_out) - i(vhold_load_diode))/mag(v(inp) - v(fb))",
+        "let common_share = mag(i(vhold_load_out) + i(vhold_load_diode))/mag(i(vhold_load_out) - i(vhold_load_diode))",
+        'echo "gm1 $&pair_gm"',
+        'echo "gm1_common_share $&common_share"',
+        "alter vsource acmag = 0",
+        "alter vhold_load_diode acmag = 1",
+        "ac lin 1 1 1",
+        "let mirror_gm = mag(i(vhold_load_out))/mag(v(load_diode))",
+        'echo "gm3 $&mirror_gm"',
+    ]
+
+
+def units_circuit(rest):
+    return [
+        f"vpair_gate pair_gate 0 dc {rest['fb']:.9g} ac 1",
+        f"vpair_source pair_source 0 {rest['xota.tail']:.9g}",
+        f"vpair_hold pair_hold 0 {rest['load_diode']:.9g}",
+        f"rpair_sense pair_drain pair_hold {SENSE_OHM} noisy=0",
+        f"xpair pair_drain pair_gate pair_source vdd {PAIR_UNIT}",
+        f"vmirror_gate mirror_gate 0 dc {rest['load_diode']:.9g} ac 1",
+        f"vmirror_hold mirror_hold 0 {rest['xota.s3']:.9g}",
+        f"rmirror_sense mirror_drain mirror_hold {SENSE_OHM} noisy=0",
+        f"xmirror mirror_drain mirror_gate 0 0 {MIRROR_UNIT}",
+    ]
+
+
+def units_control():
+    return [
+        f"noise v(pair_drain) vpair_gate {NOISE_SWEEP}",
+        "setplot previous",
+        "write pair_unit.raw",
+        f"noise v(mirror_drain) vmirror_gate {NOISE_SWEEP}",
+        "setplot previous",
+        "write mirror_unit.raw",
+    ]
+
+
+def divider_circuit():
+    return [
+        "xdc dc_out dc_fb dc_ref 0 preamp_divider",
+        f"vdc_out dc_out 0 {REST_OUTPUT}",
+        f"vdc_fb dc_fb 0 {REST_INPUT}",
+        "vdc_ref dc_ref 0 0.40",
+        "xnoisy noisy_out noisy_fb noisy_ref 0 preamp_divider",
+        f"vnoisy_out noisy_out 0 dc {REST_OUTPUT} ac 1",
+        "vnoisy_ref noisy_ref 0 0.40",
+    ]
+
+
+def divider_control():
+    return [
+        "op",
+        f"let rf = abs(({REST_OUTPUT} - {REST_INPUT})/i(vdc_out))",
+        f"let rg = abs(({REST_INPUT} - 0.40)/i(vdc_ref))",
+        'echo "divider $&rf $&rg"',
+        f"noise v(noisy_fb) vnoisy_out {NOISE_SWEEP}",
+        "setplot previous",
+        "write divider.raw",
+    ]
+
+
+def dac_circuit(rest, vdd):
+    return trim_pins(preamp.MID_CODE, vdd) + [
+        "xbias vdd 0 itail iout idac preamp_bias",
+        "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 dac_diode dac_out preamp_trimdac",
+        f"vhold_itail itail 0 {rest['itail']:.9g}",
+        f"vhold_iout iout 0 {rest['iout']:.9g}",
+        f"vhold_diode hold_diode 0 {rest['load_diode']:.9g}",
+        f"rsense_diode hold_diode dac_diode {SENSE_OHM} noisy=0",
+        f"vhold_out hold_out 0 dc {rest['load_out']:.9g} ac 1",
+        f"rsense_out hold_out dac_out {SENSE_OHM} noisy=0",
+    ]
+
+
+def dac_control(vdd):
+    control = []
+    for code in END_CODES:
+        control += set_code(code, vdd) + ["op", "let sink = i(vhold_out)", f'echo "dac_sink {code} $&sink"']
+    control += set_code(preamp.MID_CODE, vdd)
+    control += [f"noise v(dac_out, dac_diode) vhold_out {NOISE_SWEEP}", "setplot previous", "write dac.raw"]
+    return control
+
+
+def macro_circuit(top, vdd):
+    return [f".include {top}"] + trim_pins(preamp.MID_CODE, vdd) + [
+        f"vsource source 0 dc {REST_INPUT} ac 1",
+        "rsource source inp 1k noisy=0",
+        "vref ref_source 0 0.40",
+        f"rref ref_source ref {REF_PORT_OHM} noisy=0",
+        "xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 preamp",
+        "cload out 0 5p",
+    ]
+
+
+def macro_control(vdd):
+    control = []
+    for code in (*END_CODES, preamp.MID_CODE):
+        control += set_code(code, vdd)
+        control += [f"dc vsource {LEVELS[0]} {LEVELS[-1]} 0.01"]
+        for index, level in enumerate(LEVELS):
+            control += [f"let point = v(out)[{index}]", f'echo "macro {code} {level} $&point"']
+    control += [f"noise v(out) vsource {NOISE_SWEEP}", "setplot previous", "write macro_noise.raw"]
+    return control
+
+
+# reading what the decks printed and wrote
+
+def records(text, tag, fields):
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != tag:
+            continue
+        if len(parts) != fields + 1:
+            raise BenchError(f"garbled {tag} line {line!r}")
+        try:
+            rows.append([float(value) for value in parts[1:]])
+        except ValueError:
+            raise BenchError(f"garbled {tag} line {line!r}") from None
+    if not rows:
+        raise BenchError(f"no {tag} lines")
+    return rows
+
+
+def single(text, tag):
+    rows = records(text, tag, 1)
+    if len(rows) != 1:
+        raise BenchError(f"{len(rows)} {tag} lines, expected one")
+    return rows[0][0]
+
+
+def rest_voltages(text):
+    rest = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts[:1] == ["rest"]:
+            if len(parts) != 3:
+                raise BenchError(f"garbled rest line {line!r}")
+            try:
+                rest[parts[1]] = float(parts[2])
+            except ValueError:
+                raise BenchError(f"garbled rest line {line!r}") from None
+    missing = [node for node in REST_NODES if node not in rest]
+    if missing:
+        raise BenchError(f"rest voltages missing for {', '.join(missing)}")
+    return rest
+
+
+def at(vectors, name, frequency):
+    frequencies = vectors["frequency"]
+    index = min(range(len(frequencies)), key=lambda k: abs(frequencies[k] - frequency))
+    if abs(frequencies[index]/frequency - 1) > 1e-6:
+        raise BenchError(f"no point at {frequency:g} Hz")
+    try:
+        return vectors[name][index]
+    except KeyError:
+        raise BenchError(f"vector {name} missing") from None
+
+
+def unit_parameters(vectors, instance, temperature_k):
+    """Thermal factor and flicker of one unit from its own .noise, per unit of its gm."""
+    prefix = f"onoise.m.{instance}."
+    generators = [name for name in vectors if name.startswith(prefix) and name.count(".") > 3]
+    flicker_name = next((name for name in generators if name.endswith(".1overf")), None)
+    if flicker_name is None or len(generators) < 2:
+        raise BenchError(f"no noise generators of {instance}")
+
+    gm = at(vectors, "onoise_spectrum", FLICKER_AT[1])/at(vectors, "inoise_spectrum", FLICKER_AT[1])/SENSE_OHM
+    thermal = sum((at(vectors, name, THERMAL_AT)/SENSE_OHM)**2 for name in generators if name != flicker_name)
+    low, high = ((at(vectors, flicker_name, f)/SENSE_OHM)**2 for f in FLICKER_AT)
+    slope = math.log(low/high)/math.log(FLICKER_AT[1]/FLICKER_AT[0])
+    return {
+        "gm": gm,
+        "gamma": thermal/(4*preamp.BOLTZMANN*temperature_k*gm),
+        "kf": low*FLICKER_AT[0]**slope/gm**2,
+        "af": slope,
+    }
+
+
+def spectrum(vectors, name, scale=1.0):
+    return [[f, value/scale] for f, value in zip(vectors["frequency"], vectors[name])]
+
+
+def run_deck(work, name, text):
+    (work/f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work/f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}.sp with exit code {result.returncode}, see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower():
+            raise BenchError(f"{name}.sp: {line.strip()}")
+    return result.stdout
+
+
+def tester_offset(outputs):
+    low, rest, high = (outputs[v] for v in TESTER_INPUTS)
+    gain = (high - low)/(TESTER_INPUTS[-1] - TESTER_INPUTS[0])
+    if not gain > 0:
+        raise BenchError(f"gain {gain} across the rest point is not positive")
+    return (rest - REST_OUTPUT)/gain
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    temperature_k = temp_c + 273.15
+    top = Path("ip/preamp.spice").resolve()
+
+    try:
+        # amplifier block: rest, levels and A(Vout)
+        text = run_deck(work, "levels", deck("preamp model: amplifier levels", header, netlist, vdd,
+                                             amplifier(vdd), levels_control()))
+        rest = rest_voltages(text)
+        outputs = {row[0]: row[1] for row in records(text, "level", 2)}
+        open_loop = {row[0]: row[1:] for row in records(text, "open_loop", 3)}
+        if sorted(outputs) != LEVELS or sorted(open_loop) != LEVELS:
+            raise BenchError("levels missing from the amplifier run")
+        for level, (real, imag) in open_loop.items():
+            if not real > 0 or abs(imag) > 0.05*real:
+                raise BenchError(f"open-loop gain at input {level} V is not a positive real number: {real} {imag}")
+        levels = [[outputs[level], open_loop[level][0]] for level in LEVELS]
+
+        # amplifier block, load nodes held: gm1 and gm3
+        holds = {"load_diode": rest["load_diode"], "load_out": rest["load_out"]}
+        text = run_deck(work, "small_signal", deck("preamp model: gm1 and gm3", header, netlist, vdd,
+                                                   amplifier(vdd, holds), small_signal_control()))
+        gm1, gm3 = single(text, "gm1"), single(text, "gm3")
+        common_share = single(text, "gm1_common_share")
+
+        # one pair unit and one mirror unit at their own bias
+        run_deck(work, "units", deck("preamp model: unit noise", header, netlist, vdd,
+                                     units_circuit(rest), units_control()))
+        pair_unit = unit_parameters(read_raw(work/"pair_unit.raw"), "xpair", temperature_k)
+        mirror_unit = unit_parameters(read_raw(work/"mirror_unit.raw"), "xmirror", temperature_k)
+
+        # divider block
+        text = run_deck(work, "divider", deck("preamp model: divider", header, netlist, vdd,
+                                              divider_circuit(), divider_control()))
+        rf, rg = records(text, "divider", 2)[0]
+        divider_noise = at(read_raw(work/"divider.raw"), "onoise_spectrum", THERMAL_AT)
+
+        # trim DAC biased by the bias block, its outputs held at the load voltages
+        text = run_deck(work, "dac", deck("preamp model: trim DAC", header, netlist, vdd,
+                                          dac_circuit(rest, vdd), dac_control(vdd)))
+        sinks = {int(row[0]): row[1] for row in records(text, "dac_sink", 2)}
+        if sorted(sinks) != sorted(END_CODES):
+            raise BenchError("DAC sink currents missing")
+        unit_current = abs(sinks[31] - sinks[0])/31
+        dac_noise = spectrum(read_raw(work/"dac.raw"), "onoise_spectrum", SENSE_OHM)
+
+        # whole macro on transistors
+        text = run_deck(work, "macro", deck("preamp model: whole macro", header, netlist, vdd,
+                                            macro_circuit(top, vdd), macro_control(vdd)))
+        macro = {}
+        for code, level, value in records(text, "macro", 3):
+            macro.setdefault(int(code), {})[level] = value
+        macro_noise = read_raw(work/"macro_noise.raw")
+    except (BenchError, RawError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    p = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "temp_c": temp_c,
+        "vdd": vdd,
+        "gm1": gm1,
+        "gm3": gm3,
+        "pair_unit": pair_unit,
+        "mirror_unit": mirror_unit,
+        "divider": {"rf": rf, "rg": rg, "rref": REF_PORT_OHM},
+        "unit_current": unit_current,
+        "dac": {"noise": dac_noise},
+        "offset_mid": tester_offset({v: outputs[v] for v in TESTER_INPUTS}),
+        "levels": levels,
+    }
+    (work/"model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
+
+    try:
+        p = preamp.check(json.loads(json.dumps(p)))
+        transistor_gain = (macro[preamp.MID_CODE][LEVELS[-1]] - macro[preamp.MID_CODE][LEVELS[0]])/(LEVELS[-1] - LEVELS[0])
+        model_gain = preamp.gain(p)
+        transistor_offsets = {code: tester_offset(macro[code]) for code in END_CODES}
+        transistor_step = (transistor_offsets[31] - transistor_offsets[0])/31
+        figures = {}
+        for frequency in COMPARE_AT:
+            label = f"{frequency/1e3:.0f}k"
+            model_en = preamp.noise_density(p, frequency)
+            transistor_en = at(macro_noise, "inoise_spectrum", frequency)
+            figures[label] = (model_en, transistor_en, preamp.error_pct(model_en, transistor_en))
+        terms = preamp.noise_terms(p, THERMAL_AT)
+    except (ModelError, BenchError, KeyError, ZeroDivisionError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"noise_error_pct = {figures['100k'][2]:.3f}")
+    print(f"gain_agreement_pct = {preamp.error_pct(model_gain, transistor_gain):.4f}")
+    print(f"noise_model_100k_nv = {figures['100k'][0]*1e9:.3f}")
+    print(f"noise_transistor_100k_nv = {figures['100k'][1]*1e9:.3f}")
+    print(f"noise_model_1k_nv = {figures['1k'][0]*1e9:.3f}")
+    print(f"noise_transistor_1k_nv = {figures['1k'][1]*1e9:.3f}")
+    print(f"noise_error_1k_pct = {figures['1k'][2]:.3f}")
+    for name, value in terms.items():
+        print(f"noise_{name}_100k_nv = {math.sqrt(value)*1e9:.3f}")
+    print(f"gain_model = {model_gain:.5f}")
+    print(f"gain_transistor = {transistor_gain:.5f}")
+    print(f"gain_ideal = {preamp.ideal_gain(rf, rg, REF_PORT_OHM):.5f}")
+    print(f"open_loop_rest_db = {20*math.log10(levels[5][1]):.2f}")
+    print(f"open_loop_top_db = {20*math.log10(levels[-1][1]):.2f}")
+    print(f"step_model_uv = {preamp.step(p)*1e6:.2f}")
+    print(f"step_transistor_uv = {transistor_step*1e6:.2f}")
+    print(f"offset_mid_uv = {p['offset_mid']*1e6:.2f}")
+    print(f"gm1_ms = {gm1*1e3:.4f}")
+    print(f"gm3_ms = {gm3*1e3:.4f}")
+    print(f"gm1_common_share = {common_share:.4f}")
+    print(f"pair_units = {gm1/pair_unit['gm']:.3f}")
+    print(f"mirror_units = {gm3/mirror_unit['gm']:.3f}")
+    print(f"gamma_pair = {pair_unit['gamma']:.4f}")
+    print(f"gamma_mirror = {mirror_unit['gamma']:.4f}")
+    print(f"af_pair = {pair_unit['af']:.4f}")
+    print(f"af_mirror = {mirror_unit['af']:.4f}")
+    print(f"unit_current_na = {unit_current*1e9:.3f}")
+    print(f"rf_ohm = {rf:.3f}")
+    print(f"rg_ohm = {rg:.4f}")
+    print(f"divider_sim_100k_nv = {divider_noise*1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+include = "tests/cases/curves/base.toml"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27

@@ -1,0 +1,304 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from model import preamp
+from model import bench
+from model import records as records_module
+from model.bench import BenchError, records, rest_voltages, single, unit_parameters
+from model.preamp import ModelError
+
+CASES = Path(__file__).parent/"cases"/"model"
+KT_300 = 4*preamp.BOLTZMANN*300.0
+
+
+def flat_record(density):
+    """A record whose every term is white, so the sum is known by hand."""
+    unit = {"gm": 1e-4, "gamma": 1.0, "kf": 0.0, "af": 1.0}
+    return {
+        "temp_c": 300 - 273.15, "gm1": 1e-3, "gm3": 0.5e-3, "unit_current": 40e-9, "offset_mid": 0.0,
+        "pair_unit": dict(unit), "mirror_unit": dict(unit),
+        "divider": {"rf": 1800.0, "rg": 200.0, "rref": 1.0},
+        "dac": {"noise": [[1.0, density], [1e7, density]]},
+        "levels": [[0.4, 1000.0], [1.4, 1000.0]],
+    }
+
+
+# gain
+
+def test_gain_error_by_hand():
+    # A = 1000 and beta = 0.1: G = 10/1.01
+    assert preamp.feedback_factor(9000, 1000, 0) == pytest.approx(0.1)
+    assert preamp.closed_loop_gain(9000, 1000, 0, 1000) == pytest.approx(9.90099, rel=1e-5)
+    assert preamp.gain_error_pct(9000, 1000, 0, 1000) == pytest.approx(0.990099, rel=1e-5)
+
+
+def test_reference_resistance_adds_to_rg():
+    # 1 + 1800/201 against 1 + 1800/200
+    assert preamp.ideal_gain(1800, 200, 1) == pytest.approx(9.955224, rel=1e-6)
+    assert preamp.ideal_gain(1800, 200, 0) == pytest.approx(10.0)
+    assert preamp.feedback_factor(1800, 200, 1) == pytest.approx(201/2001)
+
+
+def test_end_point_gain_is_the_harmonic_mean():
+    # G = 9.90099 at A = 1000 and 9.09091 at A = 100; two equal halves give 2/(1/G1 + 1/G2)
+    expected = 2/(1/9.900990 + 1/9.090909)
+    assert expected == pytest.approx(9.478673, rel=1e-6)
+    levels = [(0.4, 1000.0), (0.9, 1000.0), (1.4, 100.0)]
+    half_high = 1/(0.5/9.900990 + 0.5*(1/9.900990 + 1/9.090909)/2)
+    assert preamp.end_point_gain(9000, 1000, 0, levels) == pytest.approx(half_high, rel=1e-6)
+    assert preamp.end_point_gain(9000, 1000, 0, [(0.4, 1000.0), (1.4, 100.0)]) == pytest.approx(expected, rel=1e-6)
+    assert preamp.end_point_gain(9000, 1000, 0, [(1.4, 100.0), (0.4, 1000.0)]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_constant_open_loop_gain_gives_the_closed_loop_gain():
+    levels = [(0.4 + 0.1*k, 2000.0) for k in range(11)]
+    assert preamp.end_point_gain(1800, 200, 1, levels) == pytest.approx(
+        preamp.closed_loop_gain(1800, 200, 1, 2000.0), rel=1e-12)
+
+
+def test_one_level_is_refused():
+    with pytest.raises(ModelError):
+        preamp.end_point_gain(1800, 200, 1, [(0.9, 2000.0)])
+
+
+# offset against code
+
+def test_step_by_hand():
+    # 2 x 41.6 nA / 0.4357 mS = 191.0 uV
+    assert preamp.trim_step(41.6e-9, 0.4357e-3) == pytest.approx(190.96e-6, rel=1e-4)
+
+
+def test_offset_line():
+    assert preamp.offset(16, -100e-6, 200e-6) == pytest.approx(-100e-6)
+    assert preamp.offset(0, -100e-6, 200e-6) == pytest.approx(-3.3e-3)
+    assert preamp.offset(31, -100e-6, 200e-6) == pytest.approx(2.9e-3)
+    assert preamp.offset(17, 0.0, 200e-6) > preamp.offset(15, 0.0, 200e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.5])
+def test_code_outside_the_dac_is_refused(code):
+    with pytest.raises(ModelError):
+        preamp.offset(code, 0.0, 200e-6)
+
+
+# noise
+
+def test_device_noise_by_hand():
+    unit = {"gm": 1e-4, "gamma": 1.0, "kf": 1e-12, "af": 1.0}
+    # thermal 4kT/gm at 1 mS; flicker kf (gm_unit/gm)/f with ten units
+    thermal = KT_300/1e-3
+    assert thermal == pytest.approx(1.6568e-20, rel=1e-4)
+    assert preamp.device_noise(1e-3, unit, 300.0, 1e3) == pytest.approx(thermal + 1e-16, rel=1e-9)
+    assert preamp.device_noise(1e-3, unit, 300.0, 1e4) == pytest.approx(thermal + 1e-17, rel=1e-9)
+
+
+def test_terms_by_hand():
+    p = flat_record(2e-12)
+    terms = preamp.noise_terms(p, 1e5)
+    assert terms["pair"] == pytest.approx(2*KT_300/1e-3)
+    # gm3/gm1 = 0.5 refers the mirror by a quarter
+    assert terms["mirror"] == pytest.approx(2*0.25*KT_300/0.5e-3)
+    # Rf || Rg = 180 ohm
+    assert terms["divider"] == pytest.approx(KT_300*180)
+    assert math.sqrt(terms["divider"]) == pytest.approx(1.7262e-9, rel=1e-4)
+    # 2 pA/rtHz over 1 mS is 2 nV/rtHz
+    assert terms["dac"] == pytest.approx(4e-18)
+    assert preamp.noise_density(p, 1e5) == pytest.approx(math.sqrt(sum(terms.values())))
+
+
+def test_integrated_noise_of_a_white_density():
+    p = flat_record(2e-12)
+    density = preamp.noise_density(p, 1e3)
+    assert preamp.integrated_noise(p, 10, 1e6) == pytest.approx(density*math.sqrt(1e6 - 10), rel=1e-6)
+
+
+def test_interpolation_on_log_axes():
+    table = [[10.0, 1.0], [1e3, 100.0]]
+    assert preamp.interpolate_log(table, 100.0) == pytest.approx(10.0)
+    assert preamp.interpolate_log(table, 10.0) == pytest.approx(1.0)
+    for frequency in (5.0, 2e3):
+        with pytest.raises(ModelError):
+            preamp.interpolate_log(table, frequency)
+
+
+def test_typical_record():
+    p = preamp.load(CASES/"tt.json")
+    # the model bench printed 13.933 nV, 40.80 nV, 9.9085 and 190.97 uV for this record
+    assert preamp.noise_density(p, 100e3) == pytest.approx(13.933e-9, rel=1e-3)
+    assert preamp.noise_density(p, 1e3) == pytest.approx(40.80e-9, rel=1e-3)
+    assert preamp.gain(p) == pytest.approx(9.9085, rel=1e-4)
+    assert preamp.step(p) == pytest.approx(190.97e-6, rel=1e-4)
+
+
+def test_mirror_term_dropped_reads_low():
+    p = preamp.load(CASES/"tt.json")
+    full = preamp.noise_density(p, 100e3)
+    without_mirror = preamp.noise_density(p, 100e3, leave_out=("mirror",))
+    shortfall = 1 - without_mirror/full
+    # about 8.4 nV against 13.9 nV: the mirror's term must not be left out
+    assert 0.3 < shortfall < 0.5
+
+
+def test_error_is_a_magnitude():
+    assert preamp.error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert preamp.error_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert preamp.error_pct(10.0, 11.0) == pytest.approx(9.0909, rel=1e-4)
+    assert preamp.error_pct(14.0, 10.0) > preamp.error_pct(9.0, 10.0)
+    for reference in (0.0, -10.0, float("nan")):
+        with pytest.raises(ModelError):
+            preamp.error_pct(9.0, reference)
+
+
+# parameter record
+
+@pytest.mark.parametrize("name", ["missing_gm3.json", "text_kf.json", "falling_levels.json", "truncated.json",
+                                  "absent.json"])
+def test_bad_record_fails(name):
+    with pytest.raises(ModelError):
+        preamp.load(CASES/name)
+
+
+@pytest.mark.parametrize("key, value", [("gm1", 0.0), ("gm1", -4e-4), ("unit_current", True),
+                                        ("temp_c", float("inf")), ("levels", [[0.9, 2000.0]])])
+def test_unphysical_value_fails(tmp_path, key, value):
+    record = json.loads((CASES/"tt.json").read_text())
+    record[key] = value
+    path = tmp_path/"record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError):
+        preamp.load(path)
+
+
+def test_record_that_is_not_an_object_fails(tmp_path):
+    path = tmp_path/"list.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(ModelError):
+        preamp.load(path)
+
+
+# reading the bench's decks
+
+def unit_vectors(gm, gamma, kf, af, temperature_k):
+    frequencies = [10.0, 1e3, 100e3]
+    thermal = math.sqrt(gamma*4*preamp.BOLTZMANN*temperature_k*gm)
+    flicker = [math.sqrt(kf*gm**2/f**af) for f in frequencies]
+    total = [math.sqrt(thermal**2 + value**2) for value in flicker]
+    return {
+        "frequency": frequencies,
+        "onoise_spectrum": total,
+        "inoise_spectrum": [value/gm for value in total],
+        "onoise.m.xunit.msky130_fd_pr__pfet_01v8_lvt.id": [thermal]*3,
+        "onoise.m.xunit.msky130_fd_pr__pfet_01v8_lvt.1overf": flicker,
+    }
+
+
+def test_unit_parameters_by_hand():
+    vectors = unit_vectors(5e-5, 0.8, 3e-13, 0.9, 300.0)
+    unit = unit_parameters(vectors, "xunit", 300.0)
+    assert unit["gm"] == pytest.approx(5e-5)
+    assert unit["gamma"] == pytest.approx(0.8)
+    assert unit["af"] == pytest.approx(0.9)
+    assert unit["kf"] == pytest.approx(3e-13)
+
+
+def test_unit_without_generators_fails():
+    vectors = unit_vectors(5e-5, 0.8, 3e-13, 0.9, 300.0)
+    del vectors["onoise.m.xunit.msky130_fd_pr__pfet_01v8_lvt.1overf"]
+    with pytest.raises(BenchError):
+        unit_parameters(vectors, "xunit", 300.0)
+
+
+def test_printed_records():
+    text = "level 0.40 0.41 1500\nnoise\nlevel 0.45 0.9 2600\n"
+    assert records(text, "level", 3) == [[0.40, 0.41, 1500.0], [0.45, 0.9, 2600.0]]
+    assert single("gm1 4.3e-4\n", "gm1") == pytest.approx(4.3e-4)
+    for bad in ("level 0.40 0.41\n", "level 0.40 x 1500\n", "nothing\n"):
+        with pytest.raises(BenchError):
+            records(bad, "level", 3)
+    with pytest.raises(BenchError):
+        single("gm1 1\ngm1 2\n", "gm1")
+
+
+def test_rest_voltages_complete_or_fail():
+    nodes = ("inp", "fb", "out", "xota.tail", "load_diode", "load_out", "itail", "iout", "xota.s3")
+    text = "".join(f"rest {node} {0.1*k:.2f}\n" for k, node in enumerate(nodes))
+    assert rest_voltages(text)["out"] == pytest.approx(0.2)
+    with pytest.raises(BenchError):
+        rest_voltages(text.replace("rest xota.s3 0.80\n", ""))
+    with pytest.raises(BenchError):
+        rest_voltages(text + "rest out\n")
+
+
+def test_tester_offset_either_sign():
+    # gain 10 about the rest point; 1 mV high at the output is 100 uV at the input
+    assert bench.tester_offset({0.44: 0.801, 0.45: 0.901, 0.46: 1.001}) == pytest.approx(100e-6)
+    assert bench.tester_offset({0.44: 0.799, 0.45: 0.899, 0.46: 0.999}) == pytest.approx(-100e-6)
+    with pytest.raises(BenchError):
+        bench.tester_offset({0.44: 1.0, 0.45: 0.9, 0.46: 0.8})
+
+
+# long records
+
+class FixedDraws:
+    def __init__(self, values):
+        self.values = list(values)
+
+    def gauss(self, mean, sigma):
+        return self.values.pop(0)
+
+
+def test_open_loop_interpolated_in_db():
+    levels = [[0.4, 100.0], [1.4, 10000.0]]
+    assert records_module.open_loop_at(levels, 0.9) == pytest.approx(1000.0)
+    assert records_module.open_loop_at(list(reversed(levels)), 0.9) == pytest.approx(1000.0)
+    with pytest.raises(ModelError):
+        records_module.open_loop_at(levels, 1.5)
+
+
+def test_swing_of_a_constant_open_loop_gain_is_straight():
+    p = flat_record(2e-12)
+    outputs, gains, end_point, departures = records_module.swing_gain(p)
+    assert outputs[0] == pytest.approx(0.4) and outputs[-1] == pytest.approx(1.4)
+    assert end_point == pytest.approx(preamp.closed_loop_gain(1800, 200, 1, 1000.0))
+    assert max(abs(value) for value in departures) < 1e-12
+
+
+def test_falling_gain_bows_the_input_line():
+    p = flat_record(2e-12)
+    p["levels"] = [[0.4, 1000.0], [0.9, 1000.0], [1.4, 100.0]]
+    outputs, gains, end_point, departures = records_module.swing_gain(p)
+    assert min(gains) < end_point < max(gains)
+    # the top half needs more input than the line allows, so the middle sits below it
+    assert departures[len(departures)//2] < 0
+
+
+def test_trim_of_known_draws():
+    p = flat_record(2e-12)
+    p["offset_mid"] = 0.0
+    p["unit_current"] = 100e-9
+    # step 2 x 100 nA / 1 mS = 200 uV: 1000 uV takes code 11 exactly, 1050 uV leaves 50 uV, -1070 uV leaves -70 uV
+    step_uv, residuals, refused = records_module.trim_yield(p, FixedDraws([1000.0, 1050.0, -1070.0]), seeds=3)
+    assert step_uv == pytest.approx(200.0)
+    assert residuals == pytest.approx([0.0, 50.0, -70.0], abs=1e-9)
+    assert refused == 0
+
+
+def test_records_need_parameter_files(tmp_path):
+    with pytest.raises(ModelError):
+        records_module.read_records(tmp_path)
+    (tmp_path/"tt.json").write_text("{")
+    with pytest.raises(ModelError):
+        records_module.read_records(tmp_path)
+
+
+def test_records_in_the_order_given(tmp_path):
+    text = (CASES/"tt.json").read_text()
+    for name in ("tt", "ss_cold"):
+        (tmp_path/f"{name}.json").write_text(text)
+    assert [name for name, _ in records_module.read_records(tmp_path, ["tt", "ss_cold"])] == ["tt", "ss_cold"]
+    assert [name for name, _ in records_module.read_records(tmp_path)] == ["ss_cold", "tt"]
+    with pytest.raises(ModelError):
+        records_module.read_records(tmp_path, ["tt", "ff_hot"])
