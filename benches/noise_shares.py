@@ -18,9 +18,10 @@ class RawError(ValueError):
 
 
 def read_raw(path):
-    """Vectors of a real ASCII raw file, by name."""
+    """Vectors of the first plot of an ASCII raw file, by name; complex values keep their real part."""
     lines = Path(path).read_text().splitlines()
     try:
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
@@ -34,8 +35,10 @@ def read_raw(path):
         fields = line.split()
         if not fields:
             continue
+        if len(numbers) == count*points:
+            break
         try:
-            numbers.append(float(fields[-1]))
+            numbers.append(float(fields[-1].split(",")[0] if "complex" in flags else fields[-1]))
         except ValueError:
             raise RawError(f"{path}: garbled value {line!r}") from None
     if len(names) != count or len(numbers) != count*points:

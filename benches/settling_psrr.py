@@ -67,6 +67,15 @@ def condition(corner):
     return text
 
 
+def rows(found, names, digits, with_condition=False):
+    lines = []
+    for corner in found:
+        cells = [corner["name"]] + ([condition(corner)] if with_condition else [])
+        cells += [f"{corner['figures'][name]:.{digits}f}" for name in names]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
 def record(config, runs, found):
     names = [corner["name"] for corner in found]
     lines = [
@@ -97,10 +106,7 @@ def record(config, runs, found):
         "| Down, 1 mV (ns) | Down, 1 % (ns) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for corner in found:
-        values = corner["figures"]
-        cells = " | ".join(f"{values[name]:.0f}" for name in SETTLING)
-        lines.append(f"| {corner['name']} | {condition(corner)} | {cells} |")
+    lines += rows(found, SETTLING, 0, with_condition=True)
 
     lines += [
         "",
@@ -111,10 +117,7 @@ def record(config, runs, found):
         "| Corner | Small (V/us) | Up (V/us) | Down (V/us) |",
         "|---|---|---|---|",
     ]
-    for corner in found:
-        values = corner["figures"]
-        cells = " | ".join(f"{values[name]:.1f}" for name in SLEW)
-        lines.append(f"| {corner['name']} | {cells} |")
+    lines += rows(found, SLEW, 1)
 
     lines += [
         "",
@@ -127,10 +130,7 @@ def record(config, runs, found):
         "| Corner | 100 Hz (dB) | 10 kHz (dB) | 1 MHz (dB) |",
         "|---|---|---|---|",
     ]
-    for corner in found:
-        values = corner["figures"]
-        cells = " | ".join(f"{values[name]:.1f}" for name in REJECTION)
-        lines.append(f"| {corner['name']} | {cells} |")
+    lines += rows(found, REJECTION, 1)
     return "\n".join(lines) + "\n"
 
 

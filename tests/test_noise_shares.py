@@ -56,3 +56,9 @@ def test_short_file_fails(tmp_path):
 def test_frequency_not_in_sweep_fails():
     with pytest.raises(RawError):
         shares(read_raw(CASES/"two_devices.raw"), 10e3)
+
+
+def test_complex_file_gives_real_parts_of_its_first_plot():
+    vectors = read_raw(CASES/"complex_two_plots.raw")
+    assert vectors["frequency"] == pytest.approx([10.0, 100.0])
+    assert vectors["v(out)"] == pytest.approx([3.0, -2.0])

@@ -13,6 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from benches.noise_shares import RawError, read_raw as read_vectors  # noqa: E402
+
 RUNS = ROOT/"build"/"curves"
 OUTPUT = Path(__file__).resolve().parent
 CONFIG = "benches/curves.toml"
@@ -29,42 +32,16 @@ class PlotError(Exception):
 def read_raw(path):
     """Vectors of the first plot in an ASCII raw file, real parts only, by name."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
+        vectors = read_vectors(path)
+    except (OSError, UnicodeDecodeError, RawError) as error:
         raise PlotError(f"{path}: cannot read ({error})") from None
+    if len(vectors) < 2 or len(next(iter(vectors.values()))) < 2:
+        raise PlotError(f"{path}: nothing to draw")
 
-    try:
-        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise PlotError(f"{path}: not an ASCII raw file") from None
-    if count < 2 or points < 2:
-        raise PlotError(f"{path}: {count} vectors of {points} points, nothing to draw")
-
-    names = [line.split()[1] for line in lines[start:start + count]]
-    complex_values = "complex" in flags
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if not fields:
-            continue
-        if len(numbers) == count*points:
-            break
-        try:
-            text = fields[-1].split(",")[0] if complex_values else fields[-1]
-            numbers.append(float(text))
-        except ValueError:
-            raise PlotError(f"{path}: garbled value {line!r}") from None
-    if len(names) != count or len(numbers) != count*points:
-        raise PlotError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
-
-    table = np.array(numbers).reshape(points, count)
-    if not np.all(np.isfinite(table)):
+    table = {name: np.array(values) for name, values in vectors.items()}
+    if not all(np.all(np.isfinite(values)) for values in table.values()):
         raise PlotError(f"{path}: values that are not finite")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return table
 
 
 def describe_netlist(path):
@@ -168,48 +145,43 @@ def plot_noise(runs):
     finish(figure, run, "noise.png")
 
 
+def bode(run, frequency, magnitude, phase, marker, title, labels, name, magnitude_line=None, phase_line=None,
+         magnitude_range=None):
+    """Magnitude over phase, with a dashed marker at one frequency."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.semilogx(frequency, magnitude)
+    bottom.semilogx(frequency, phase)
+    for axes, line in ((top, magnitude_line), (bottom, phase_line)):
+        if line is not None:
+            axes.axhline(line, color="0.5", linewidth=0.8)
+        axes.axvline(marker, color="C1", linewidth=0.8, linestyle="--")
+        axes.grid(True, which="both", alpha=0.3)
+    if magnitude_range:
+        top.set_ylim(*magnitude_range)
+    top.set_ylabel(labels[0])
+    top.set_title(title, fontsize=10)
+    bottom.set_ylabel(labels[1])
+    bottom.set_xlabel("frequency (Hz)")
+    finish(figure, run, name)
+
+
 def plot_loop(runs):
     run = Run("curve_loop", runs)
     frequency, magnitude, phase = run.vectors("loop.raw", ["frequency", "loop_db", "loop_deg"])
     crossover = crossing(frequency, magnitude, 0.0, run.folder/"loop.raw")
     margin = 180 + value_at(frequency, phase, crossover)
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.semilogx(frequency, magnitude)
-    top.axhline(0, color="0.5", linewidth=0.8)
-    top.axvline(crossover, color="C1", linewidth=0.8, linestyle="--")
-    top.set_ylabel("loop gain (dB)")
-    top.set_title(f"Loop gain into 5 pF, crossover {crossover/1e6:.2f} MHz, "
-                  f"phase margin {margin:.1f} deg", fontsize=10)
-    bottom.semilogx(frequency, phase)
-    bottom.axhline(-180, color="0.5", linewidth=0.8)
-    bottom.axvline(crossover, color="C1", linewidth=0.8, linestyle="--")
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    for axes in (top, bottom):
-        axes.grid(True, which="both", alpha=0.3)
-    finish(figure, run, "loop.png")
+    bode(run, frequency, magnitude, phase, crossover,
+         f"Loop gain into 5 pF, crossover {crossover/1e6:.2f} MHz, phase margin {margin:.1f} deg",
+         ("loop gain (dB)", "phase (deg)"), "loop.png", magnitude_line=0, phase_line=-180)
 
 
 def plot_closed(runs):
     run = Run("curve_closed", runs)
     frequency, gain, phase = run.vectors("closed.raw", ["frequency", "gain_db", "gain_deg"])
     bandwidth = crossing(frequency, gain, gain[0] - 3, run.folder/"closed.raw")
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.semilogx(frequency, gain)
-    top.axvline(bandwidth, color="C1", linewidth=0.8, linestyle="--")
-    top.set_ylabel("gain (dB)")
-    top.set_title(f"Closed-loop response from 1 kohm into 5 pF, {gain[0]:.2f} dB, "
-                  f"-3 dB at {bandwidth/1e6:.2f} MHz", fontsize=10)
-    top.set_ylim(gain[0] - 40, gain[0] + 5)
-    bottom.semilogx(frequency, phase)
-    bottom.axvline(bandwidth, color="C1", linewidth=0.8, linestyle="--")
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    for axes in (top, bottom):
-        axes.grid(True, which="both", alpha=0.3)
-    finish(figure, run, "closed.png")
+    bode(run, frequency, gain, phase, bandwidth,
+         f"Closed-loop response from 1 kohm into 5 pF, {gain[0]:.2f} dB, -3 dB at {bandwidth/1e6:.2f} MHz",
+         ("gain (dB)", "phase (deg)"), "closed.png", magnitude_range=(gain[0] - 40, gain[0] + 5))
 
 
 def plot_trim(runs):

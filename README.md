@@ -54,7 +54,7 @@ The model (`model/preamp.py`) gives the closed-loop gain against the output leve
 
 The drawn amplifier has a configuration of its own, `signoff/preamp_ota.toml`, which passes Magic and KLayout DRC, netgen LVS and the extraction, and holds the amplifier alone (ideal bias currents, the divider as its load) to an open-loop gain of at least 62 dB: 68.6 dB at tt, 70.2 at ss_cold and 66.7 at ff_hot on the extraction. Its planted layout fault (one pair unit's drain strapped to the other side) is caught by LVS.
 
-Nine more crossings (slow at the high supply, both skewed processes, passives against transistors) were run once outside CI with `make crossings` and are recorded in `doc/crossings.md`. Every row is met there too, with at least 61.3 dB of open-loop gain, at most 17.5 nV/rtHz of noise and at least 68.7 degrees of phase margin. Without mismatch the offset drifts 0.73 and 0.89 uV/C over the two halves of the temperature range (`make offset-temperature`, extracted core). Two circuit faults are planted in copies of the project by `signoff run`: the start-up device's gate tied to vss is caught by the start-up row, and Rg drawn as two units in parallel (gain 1 + 1800/301 = 6.98, a slip that also moves the model's gain) is caught by the function row. CI takes about CI_MINUTES minutes on 8 cores.
+Nine more crossings (slow at the high supply, both skewed processes, passives against transistors) were run once outside CI with `make crossings` and are recorded in `doc/crossings.md`. Every row is met there too, with at least 61.3 dB of open-loop gain, at most 17.5 nV/rtHz of noise and at least 68.7 degrees of phase margin. Without mismatch the offset drifts 0.73 and 0.89 uV/C over the two halves of the temperature range (`make offset-temperature`, extracted core). Two circuit faults are planted in copies of the project by `signoff run`: the start-up device's gate tied to vss is caught by the start-up row, and Rg drawn as two units in parallel (gain 1 + 1800/301 = 6.98, a slip that also moves the model's gain) is caught by the function row. CI takes about 5 minutes on 8 cores.
 
 The full electrical table, with min, typ and max over every corner and crossing, settling into 5 pF, supply rejection and the supply current's spread with the resistors, is in the [datasheet](doc/datasheet.md), with its typical curves and the trim procedure.
 

@@ -90,7 +90,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Supply rejection | 100 Hz, referred to the input | 87.6 | 95.7 | 101.3 | dB | C, extracted |
 | Supply rejection | 10 kHz | 80.5 | 81.2 | 81.9 | dB | C, extracted |
 | Supply rejection | 1 MHz | 40.3 | 41.0 | 41.6 | dB | C, extracted |
-| Start-up | end of a 1 us or 1000 us supply ramp to out within 20 mV of 0.90 V | 1.13 | 1.59 | 2.39 | us | CI, X, extracted |
+| Start-up | end of the supply ramp to out within 20 mV of 0.90 V, slower of a 1 us and a 1000 us ramp | 1.13 | 1.59 | 2.39 | us | CI, X, extracted |
 | Settling, small step | input +10 mV, out within 1 mV | 100 | 100 | 150 | ns | C, extracted |
 | Settling, full swing up | out 0.40 to 1.40 V, within 1 mV | 252 | 320 | 412 | ns | C, extracted |
 | Settling, full swing down | out 1.40 to 0.40 V, within 1 mV | 200 | 254 | 310 | ns | C, extracted |
