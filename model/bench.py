@@ -10,6 +10,7 @@ from pathlib import Path
 from benches.noise_shares import RawError, read_raw
 from model import preamp
 from model.preamp import ModelError
+from trim.procedure import TrimError, offset_uv
 
 LEVELS = [round(0.40 + 0.01*k, 2) for k in range(11)]
 REST_INPUT = 0.45
@@ -284,12 +285,12 @@ def run_deck(work, name, text):
     return result.stdout
 
 
-def tester_offset(outputs):
-    low, rest, high = (outputs[v] for v in TESTER_INPUTS)
-    gain = (high - low)/(TESTER_INPUTS[-1] - TESTER_INPUTS[0])
-    if not gain > 0:
-        raise BenchError(f"gain {gain} across the rest point is not positive")
-    return (rest - REST_OUTPUT)/gain
+def rest_offset(outputs):
+    """Offset referred to the rest point, as the production trim reads it, in volts."""
+    try:
+        return offset_uv(*(outputs[v] for v in TESTER_INPUTS), TESTER_INPUTS[0], TESTER_INPUTS[-1])*1e-6
+    except TrimError as error:
+        raise BenchError(str(error)) from None
 
 
 def main():
@@ -364,7 +365,7 @@ def main():
         "divider": {"rf": rf, "rg": rg, "rref": REF_PORT_OHM},
         "unit_current": unit_current,
         "dac": {"noise": dac_noise},
-        "offset_mid": tester_offset({v: outputs[v] for v in TESTER_INPUTS}),
+        "offset_mid": rest_offset({v: outputs[v] for v in TESTER_INPUTS}),
         "levels": levels,
     }
     (work/"model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
@@ -373,7 +374,7 @@ def main():
         p = preamp.check(json.loads(json.dumps(p)))
         transistor_gain = (macro[preamp.MID_CODE][LEVELS[-1]] - macro[preamp.MID_CODE][LEVELS[0]])/(LEVELS[-1] - LEVELS[0])
         model_gain = preamp.gain(p)
-        transistor_offsets = {code: tester_offset(macro[code]) for code in END_CODES}
+        transistor_offsets = {code: rest_offset(macro[code]) for code in END_CODES}
         transistor_step = (transistor_offsets[31] - transistor_offsets[0])/31
         figures = {}
         for frequency in COMPARE_AT:

@@ -157,7 +157,7 @@ def check(p):
         _number(p.get("divider"), key, "divider")
 
     for name, minimum in (("levels", 2), ("noise", 2)):
-        table = p["levels"] if name == "levels" else (p.get("dac") or {}).get("noise")
+        table = p.get("levels") if name == "levels" else (p.get("dac") or {}).get("noise")
         if not isinstance(table, list) or len(table) < minimum:
             raise ModelError(f"{name}: expected a list of at least {minimum} pairs")
         for row in table:

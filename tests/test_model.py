@@ -161,7 +161,7 @@ def test_bad_record_fails(name):
         preamp.load(CASES/name)
 
 
-@pytest.mark.parametrize("key, value", [("gm1", 0.0), ("gm1", -4e-4), ("unit_current", True),
+@pytest.mark.parametrize("key, value", [("levels", None), ("gm1", 0.0), ("gm1", -4e-4), ("unit_current", True),
                                         ("temp_c", float("inf")), ("levels", [[0.9, 2000.0]])])
 def test_unphysical_value_fails(tmp_path, key, value):
     record = json.loads((CASES/"tt.json").read_text())
@@ -232,12 +232,12 @@ def test_rest_voltages_complete_or_fail():
         rest_voltages(text + "rest out\n")
 
 
-def test_tester_offset_either_sign():
+def test_rest_offset_either_sign():
     # gain 10 about the rest point; 1 mV high at the output is 100 uV at the input
-    assert bench.tester_offset({0.44: 0.801, 0.45: 0.901, 0.46: 1.001}) == pytest.approx(100e-6)
-    assert bench.tester_offset({0.44: 0.799, 0.45: 0.899, 0.46: 0.999}) == pytest.approx(-100e-6)
+    assert bench.rest_offset({0.44: 0.801, 0.45: 0.901, 0.46: 1.001}) == pytest.approx(100e-6)
+    assert bench.rest_offset({0.44: 0.799, 0.45: 0.899, 0.46: 0.999}) == pytest.approx(-100e-6)
     with pytest.raises(BenchError):
-        bench.tester_offset({0.44: 1.0, 0.45: 0.9, 0.46: 0.8})
+        bench.rest_offset({0.44: 1.0, 0.45: 0.9, 0.46: 0.8})
 
 
 # long records
