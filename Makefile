@@ -34,9 +34,13 @@ netlists: ip/preamp_trimdac.spice
 ip/preamp_trimdac.spice: ip/gen_trimdac.py
 	$(PYTHON) ip/gen_trimdac.py
 
-# drawn core, built from its script before every sign-off
+# drawn cells, each built from its own script before every sign-off
+LAYOUTS = $(filter-out primitives render,$(basename $(notdir $(wildcard layout/*.py))))
+
 gds: deps
-	$(PYTHON) layout/preamp_ota.py build/gds/preamp_ota.gds
+	@for cell in $(LAYOUTS); do \
+		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 layout-png: gds
 	$(PYTHON_EXE) layout/render.py build/gds/preamp_ota.gds doc/preamp_ota_layout.png

@@ -35,9 +35,11 @@ XM4_1 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as
 XM4_2 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM4_3 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM4_4 s4 load_diode vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* row-end dummies, shorted to vss
+* dummies at the row ends and either side of the centre tap, shorted to vss
 XDN_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XDN_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDN_3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDN_4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * mirror cascodes
 * keep the mirror's drains equal, so gds4 leaves the first stage's gain

@@ -44,15 +44,17 @@ def half(pattern, count):
 
 
 # pair and mirror rows split in the middle by a well tap, so the centroid stays on it
-def split_row(letters, sides, count, width, dummy_net):
+def split_row(letters, sides, count, width, dummy_net, inner_dummies=False):
     left, right = half(letters[:2], count), half(letters[2:], count)
-    return [(width, dummy(dummy_net)), (width, units(left, sides)), (width, "tap"),
-            (width, units(right, sides)), (width, dummy(dummy_net))]
+    tap = [(width, dummy(dummy_net)), (width, "tap"), (width, dummy(dummy_net))] if inner_dummies else [(width, "tap")]
+    return [(width, "tap"), (width, dummy(dummy_net)), (width, units(left, sides))] + tap + \
+        [(width, units(right, sides)), (width, dummy(dummy_net)), (width, "tap")]
 
 
 pair_rows = [split_row("ABBA", PAIR_SIDES, pair_letters, PAIR["w"], "vdd"),
              split_row("BAAB", PAIR_SIDES, pair_letters, PAIR["w"], "vdd")]
-mirror_islands = split_row("ABBA", MIRROR_SIDES, mirror_letters, MIRROR["w"], "vss")
+# the mirror's inner fingers face a dummy gate across the tap, as its outer ones do
+mirror_islands = split_row("ABBA", MIRROR_SIDES, mirror_letters, MIRROR["w"], "vss", inner_dummies=True)
 
 # the tail row: M8 in the middle of the row, M5 units either side, M12 at the right end
 tail_units = TAIL["fingers"] // 2
@@ -74,7 +76,7 @@ for finger in range(STAGE2["fingers"]):
 # pair column and the load column, side by side in one n-well, a tap column between
 pair_width = row_width(pair_rows[0], PAIR["l"])
 tail_width = width_of(tail_nets, TAIL["l"])
-column_width = max(pair_width, tail_width)
+column_width = max(pair_width, tail_width, row_width(mirror_islands, MIRROR["l"]))
 WELL_TAP_GAP = 0.9
 
 ring_x0 = 0.0
@@ -88,8 +90,10 @@ nwell_ring_x1 = load_x0 + load_width + CLEAR + TAP
 nmos_y0 = 0.0
 mirror_y = nmos_y0 + TAP + CLEAR + ENDCAP + 0.1
 mirror_top = mirror_y + MIRROR["w"] + HEAD
+# a p-tap strip between the mirror's heads and the cascodes keeps the mirror's middle within latch-up reach
+mirror_strip_y0 = mirror_top + 0.35
 cascode_w = max(CASCODE["w"], BIAS_DIODE["w"], BIAS_TRIODE["w"])
-cascode_y = mirror_top + 0.6 + ENDCAP + 0.1 + cascode_w
+cascode_y = mirror_strip_y0 + TAP + 0.4 + ENDCAP + 0.1 + cascode_w
 stage2_y = nmos_y0 + TAP + CLEAR + ENDCAP + 0.1
 nmos_y1 = max(cascode_y + HEAD, stage2_y + STAGE2["w"] + HEAD) + CLEAR + TAP
 
@@ -113,6 +117,7 @@ nwell_ring = tap_ring(ring_x0, nwell_ring_y0, nwell_ring_x1, nwell_ring_y1, ntap
 rect("nwell", ring_x0 - 0.3, nwell_ring_y0 - 0.3, nwell_ring_x1 + 0.3, nwell_ring_y1 + 0.3)
 nmos_ring = tap_ring(ring_x0, nmos_y0, nmos_ring_x1, nmos_y1, ntap=False)
 stage2_ring = tap_ring(nmos_ring_x1 - TAP, nmos_y0, stage2_ring_x1, nmos_y1, ntap=False, shared_left=True)
+drawing.tap_bar((ring_x0 + TAP, mirror_strip_y0, nmos_ring_x1 - TAP, mirror_strip_y0 + TAP), ntap=False)
 well_column = (well_tap_x0, nwell_ring_y0 + TAP, well_tap_x0 + TAP, nwell_ring_y1 - TAP)
 well_strip = (ring_x0 + TAP, well_strip_y0, well_tap_x0, well_strip_y0 + TAP)
 for bar in (well_column, well_strip):
@@ -201,6 +206,13 @@ for row in (pair1, pair2):
         "tail_upper": bus(row, "tail", y0 + 32.7, y0 + 35.5),
     }
 
+# the centre tap of each pair row to the ring and the well column on met2
+for row in (pair1, pair2):
+    well_reach = [nwell_ring["metal"]["left"][0] + 0.5, well_column_metal[2] - 0.5]
+    row.buses["vdd"] = bus(row, "vdd", row.y0 + 8.0, row.y0 + 10.8, reach=well_reach)
+    for box in row.tap_metal + [nwell_ring["metal"]["left"], well_column_metal]:
+        via("met1", box, row.buses["vdd"])
+
 # tail row buses
 ty = tail.y0
 tail.buses = {
@@ -244,7 +256,11 @@ cascode_out_row.buses = {
     "load_out": bus(cascode_out_row, "load_out", cascode_y - 4.0, cascode_y - 1.2),
     "s4": bus(cascode_out_row, "s4", cascode_y0 + 0.8, cascode_y0 + 3.6),
 }
-mirror_gate = strap_to_trunk(mirror, "load_diode", "top", x_diode)
+# the inner dummies split the mirror's gate strap, so met2 joins its halves and meets the trunk
+gate_pieces = [box for net, side, box in mirror.straps if net == "load_diode"]
+mirror_gate = rect("met2", gate_pieces[0][0], gate_pieces[0][1], gate_pieces[-1][2], gate_pieces[0][3])
+for box in gate_pieces:
+    via("met1", box, mirror_gate)
 trunks["load_diode"] = trunk(x_diode, mirror_gate[1], pair1.buses["load_diode"][3])
 trunks["load_out"] = trunk(x_out, cascode_out_row.buses["load_out"][1], pair1.buses["load_out"][3])
 for row in (pair1, pair2):
@@ -256,14 +272,16 @@ via("met2", cascode_out_row.buses["load_out"], trunks["load_out"])
 
 # mirror buses, cascode sources down to the mirror drains
 my = mirror.y0
-vss_reach = [nmos_ring["metal"]["left"][0] + 0.5, nmos_ring["metal"]["right"][2] - 0.5]
+# tied to the left bar only, so that no part of M6's return runs along the mirror's sources
+vss_reach = [nmos_ring["metal"]["left"][0] + 0.5] + [(box[0] + box[2]) / 2 for box in mirror.tap_metal]
 mirror.buses = {
     "vss": bus(mirror, "vss", my + 1.0, my + 3.8, reach=vss_reach),
     "s3": bus(mirror, "s3", my + 5.2, my + 8.0),
     "s4": bus(mirror, "s4", my + 9.4, my + 12.2),
 }
 via("met1", nmos_ring["metal"]["left"], mirror.buses["vss"])
-via("met1", nmos_ring["metal"]["right"], mirror.buses["vss"])
+for box in mirror.tap_metal:
+    via("met1", box, mirror.buses["vss"])
 for name, row, x in (("s3", cascode_row, x_diode + 1.4), ("s4", cascode_out_row, x_out - 1.4)):
     box = trunk(x, mirror.buses[name][1], row.buses[name][3], width=0.8)
     via("met2", mirror.buses[name], box)
@@ -338,9 +356,22 @@ via("met1", stage2_gate, drop)
 rect("met4", x_out - TRUNK / 2, channel_y0, capm[0] + CC_SIDE / 2 + 2.0, channel_y1)
 rect("met4", capm[0] + CC_SIDE / 2 - 2.0, capm[3] - 2.0, capm[0] + CC_SIDE / 2 + 2.0, channel_y1)
 
+# supply straps on met3 over the right-hand bars, sized for 1 mA, so that M7's and M6's
+# currents reach the cell's edge without running along the 1.2 um ring bars
+supply_x0 = capm[2] + 1.45
+vdd_buses = [box for name, box in load.buses.items() if name.startswith("vdd")]
+vdd_strap = rect("met3", supply_x0, min(box[1] for box in vdd_buses), nwell_ring["metal"]["right"][2],
+                 nwell_ring["metal"]["top"][3])
+vss_strap = rect("met3", supply_x0, stage2_ring["metal"]["bottom"][1], stage2_ring["metal"]["right"][2],
+                 stage2.buses["vss_upper"][3])
+for box in vdd_buses:
+    via("met2", box, vdd_strap)
+for name in ("vss", "vss_upper"):
+    via("met2", stage2.buses[name], vss_strap)
+
 # labels
-label("met1", "vdd", nwell_ring["metal"]["top"])
-label("met1", "vss", nmos_ring["metal"]["bottom"])
+label("met3", "vdd", vdd_strap)
+label("met3", "vss", vss_strap)
 label("met3", "inp", trunks["inp"])
 label("met3", "inn", trunks["inn"])
 label("met3", "out", trunks["out"])

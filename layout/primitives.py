@@ -254,7 +254,11 @@ class Drawing:
             rect(tap_implant, *hole)
         self.region(implant, (row.x0 - 0.125, row.y0 - 0.125, row.x1 + 0.125, row.y1 + 0.125), holes)
         if lvt:
-            self.region("lvtn", (row.x0 - 0.18, row.y0 - 0.18, row.x1 + 0.18, row.y1 + 0.18), holes)
+            # a tap at a row end takes the whole margin, or lvtn leaves a sliver beyond it
+            box = (row.x0 - 0.18, row.y0 - 0.18, row.x1 + 0.18, row.y1 + 0.18)
+            holes = [(box[0] if hole[0] < row.x0 else hole[0], hole[1],
+                      box[2] if hole[2] > row.x1 else hole[2], hole[3]) for hole in holes]
+            self.region("lvtn", box, holes)
         return row
 
     def bus(self, row, net, y0, y1, reach=()):
