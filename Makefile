@@ -1,6 +1,8 @@
 # Bridge preamplifier: build, simulate and sign off
 
 PYTHON ?= python3
+# KLayout's Python module renders the layout pictures
+KLAYOUT_VERSION = 0.30.12
 BENCHES = transient startup loop closed noise trim
 CROSSINGS = ff_hot_lv fs_hot fs_hot_rhigh ss_cold_hv ss_hot_hv sf_cold sf_hot fs_cold \
 	tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
@@ -9,7 +11,7 @@ MATPLOTLIB = 3.11.2
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps plot-deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep \
+.PHONY: deps plot-deps render-deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep \
 	offset-temperature plots curves-corners model-records clean
 
 all: tables netlists gds
@@ -23,6 +25,10 @@ plot-deps:
 	@$(PYTHON) -c "import matplotlib; assert matplotlib.__version__ == '$(MATPLOTLIB)'" 2>/dev/null || \
 		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q matplotlib==$(MATPLOTLIB)
 
+render-deps:
+	@$(PYTHON) -c "import klayout.lay" 2>/dev/null || \
+		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q klayout==$(KLAYOUT_VERSION)
+
 tables: deps
 	$(PYTHON) -m sizing.sweep
 
@@ -35,18 +41,20 @@ ip/preamp_trimdac.spice: ip/gen_trimdac.py
 	$(PYTHON) ip/gen_trimdac.py
 
 # drawn cells, each built from its own script before every sign-off
-LAYOUTS = $(filter-out primitives render,$(basename $(notdir $(wildcard layout/*.py))))
+SCRIPTS = $(filter-out primitives render taps,$(basename $(notdir $(wildcard layout/*.py))))
+# the top level reads its leaves' GDS, so it comes last
+LAYOUTS = $(filter-out preamp,$(SCRIPTS)) $(filter preamp,$(SCRIPTS))
 
 gds: deps
 	@for cell in $(LAYOUTS); do \
 		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
 
-layout-png: gds
-	$(PYTHON_EXE) layout/render.py build/gds/preamp_ota.gds doc/preamp_ota_layout.png
+layout-png: gds render-deps
+	$(PYTHON) layout/render.py build/gds/preamp_ota.gds doc/preamp_ota_layout.png
 
 # whole macro at the typical corner, one bench after another
-sim: deps netlists
+sim: deps netlists gds
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/preamp.toml $$bench --corner tt || exit 1; \
 	done
@@ -65,7 +73,7 @@ signoff: all
 check: test signoff
 
 # recorded runs outside CI
-ref-sweep: netlists
+ref-sweep: netlists gds
 	signoff sim signoff/preamp.toml transient --corner tt --at ref_ohm=0,1,2,5
 
 # every crossing, one bench at a time (doc/crossings.md)
@@ -76,7 +84,7 @@ crossings: netlists gds
 		done; \
 	done
 
-offset-temperature: netlists
+offset-temperature: netlists gds
 	signoff sim signoff/preamp.toml trim --corner tt --samples 0
 
 # datasheet curves at tt, drawn into doc/plots
