@@ -12,7 +12,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: deps plot-deps render-deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep \
-	offset-temperature plots curves-corners model-records clean
+	offset-temperature ota-rc plots curves-corners model-records clean
 
 all: tables netlists gds
 
@@ -75,6 +75,13 @@ check: test signoff
 # recorded runs outside CI
 ref-sweep: netlists gds
 	signoff sim signoff/preamp.toml transient --corner tt --at ref_ohm=0,1,2,5
+
+# the amplifier alone with wire resistance extracted too (doc/records/preamp-ota-rc.md)
+ota-rc: gds
+	@mkdir -p build/rc
+	awk '{print} /^layout = /{print "\n[[cell]]\nname = \"preamp_ota\"\nparasitics = \"rc\""}' \
+		signoff/preamp_ota.toml | sed '/^\[\[fault\]\]/,$$d' > build/rc/preamp_ota_rc.toml
+	signoff run build/rc/preamp_ota_rc.toml -j 2 --out build/work/ota_rc
 
 # every crossing, one bench at a time (doc/crossings.md)
 crossings: netlists gds
