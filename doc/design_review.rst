@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan (the Bridge preamplifier architecture) was read against the
-specification before any transistor was sized, looking for failing cases in
-normal operation, at the limits of range and supply, and in the budgets. Every
-fault below was worked through with the kit's model parameters. The fixes are
-part of the architecture, and no limit was eased to make a case pass. A
-second read of the plan later added case 11. Cases 12 to 17 come from runs
-of the first cut at crossings that CI did not run, and cases 18 to 22 from
-a read of the plan for the drawn core and the model.
+The block design was read against the specification before any transistor
+was sized, looking for failing cases in normal operation, at the limits of
+range and supply, and in the budgets. Every fault below was worked through
+with the kit's model parameters. The fixes are part of the design, and no
+limit was eased to make a case pass. A second read added case 11. Cases 12
+to 17 come from runs of the first cut at crossings that CI did not run, and
+cases 18 to 22 from a read of the design of the drawn core and the model.
+Cases 23 to 30 come from a read of the macro with its core drawn, and cases
+31, 32 and 37 from a read of the design for the fully drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +133,8 @@ a read of the plan for the drawn core and the model.
        first stage's gain. Tail raised to 70 uA and M6 widened to 260/1 um
        for gm6 and a lower ``load_out``. The crossing is a corner of
        ``signoff/preamp.toml`` (ff_hot_lv).
-     - rows dc_gain and function at ff_hot_lv in CI, on the extracted
-       core. The run exists.
+     - rows dc_gain and function at ff_hot_lv, extracted, in
+       ``signoff run signoff/preamp.toml`` (CI).
    * - 13
      - At the kit's fs section, 85 C, 1.62 V, the gain is 56.5 dB and the
        gain over the swing 9.781. The fs section lowers the PMOS threshold
@@ -143,8 +144,8 @@ a read of the plan for the drawn core and the model.
      - As case 12. Both fs crossings at 85 C (R and C nominal and high)
        are corners of the configuration (fs_hot, fs_hot_rhigh), and every
        crossing is listed in ``doc/crossings.md``.
-     - rows dc_gain and function at fs_hot and fs_hot_rhigh in CI. The
-       run exists.
+     - rows dc_gain and function at fs_hot and fs_hot_rhigh in
+       ``signoff run signoff/preamp.toml`` (CI).
    * - 14
      - Noise at 100 kHz had 5 % to spare at ss_hot and 0.25 % at fs,
        85 C, 1.62 V with R high (19.95 nV/rtHz). The tail follows the
@@ -152,10 +153,11 @@ a read of the plan for the drawn core and the model.
        much as the pair.
      - major
      - Tail at 70 uA for gm1 near 0.45 mS, Cc enlarged to keep the
-       crossover. The stage keeps 18 nV/rtHz at every corner and
+       crossover. The design keeps 18 nV/rtHz at every corner and
        crossing.
      - rows noise_100k and noise_1k at every corner of the configuration,
-       with each device's share. The run exists.
+       with each device's share, in ``signoff run signoff/preamp.toml``
+       (CI).
    * - 15
      - The transient bench reads M6's current from its schematic device
        name, which the extracted core renames, so the function rows would
@@ -163,8 +165,8 @@ a read of the plan for the drawn core and the model.
      - major
      - M6's current comes from a replica of M6 driven by the node
        voltages of ``load_out`` and ``out``.
-     - rows function and function_tt on the extracted core in CI. The
-       run exists.
+     - rows function and function_tt, extracted, in
+       ``signoff run signoff/preamp.toml`` (CI).
    * - 16
      - M6 and the mirror at different lengths and densities give about
        -2.4 uV/C of systematic drift, and the trimmed drift over 20 seeds
@@ -198,7 +200,7 @@ a read of the plan for the drawn core and the model.
        record reads 8.4 against 13.9 nV/rtHz, 40 % low. Row model_noise
        at every corner in CI (0.2 to 0.8 %).
    * - 19
-     - The planned model fault cannot be caught. A wrong diode count in
+     - The model fault first chosen cannot be caught. A wrong diode count in
        the DAC keeps the step inside the procedure's 127 to 285 uV window
        from 25 to 54 units, and a grosser count makes the trim bench exit
        non-zero, which counts as an error and not as a catch. A change to
@@ -233,10 +235,11 @@ a read of the plan for the drawn core and the model.
      - The layout fault is a fault of ``signoff/preamp_ota.toml`` that
        must fail lvs. Every inner net a bench probes (``tail``) is
        labelled in the top cell.
-     - ``signoff run signoff/preamp_ota.toml``, fault caught by lvs. The
-       run exists and is part of CI.
+     - ``signoff run signoff/preamp_ota.toml`` (CI), fault caught by
+       lvs.
    * - 22
-     - The Miller capacitor's plates disagree between plan and netlist.
+     - The Miller capacitor's plates disagree between the first design
+       and the netlist.
        Written ``XCc out load_out``, the top plate is on ``out``, so a
        layout with met3 on ``out`` fails LVS, and one drawn to the netlist
        puts the bottom plate's parasitic on the high-impedance
@@ -246,18 +249,17 @@ a read of the plan for the drawn core and the model.
        met3 bottom plate on ``out``.
      - lvs of ``signoff/preamp_ota.toml``, which passes in CI.
 
-Departures from the plan
-------------------------
+Departures from the first design
+--------------------------------
 
-The design as it now stands departs from the plan in the places below. Each
-is written up in ``doc/notes`` with its cause and waits for the same review
-as any other change to the architecture.
+The design departs from its first cut in the places below. Each is written
+up in ``doc/notes`` with its cause.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
 
-   * - Plan
+   * - First design
      - Design
      - Cost
    * - NMOS mirror M3/M4 without cascodes, tail of four 10 uA units

@@ -9,16 +9,18 @@ LAYER = {
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "via4": (71, 44), "met5": (72, 20),
 }
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # cut size and spacing
 CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
-       "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
-METALS = ["li", "met1", "met2", "met3", "met4"]
-VIA_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+       "via2": (0.2, 0.2), "via3": (0.2, 0.2), "via4": (0.8, 0.8)}
+# via4 needs 0.31 of met5 round it, far more than the other cuts
+ENCLOSURE = {"via4": 0.31}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+VIA_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 SD = 0.6         # source or drain strip between gates
 ISLAND_GAP = 0.4
@@ -93,6 +95,15 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
         return (x0, y0, x1, y1)
 
+    def place(self, path, x, y):
+        """A reference to the top cell of a built GDS at (x, y); returns its labels moved there."""
+        library = gdstk.read_gds(path)
+        child = library.top_level()[0]
+        self.cell.add(gdstk.Reference(child, (x, y)))
+        names = {number: name for name, number in LABEL.items()}
+        return {label.text: (names[(label.layer, label.texttype)], snap(label.origin[0] + x), snap(label.origin[1] + y))
+                for label in child.labels}
+
     def label(self, layer, text, box):
         x = snap((box[0] + box[2]) / 2)
         y = snap((box[1] + box[3]) / 2)
@@ -120,7 +131,9 @@ class Drawing:
         """Cuts from metal `lower` up one level where boxes a and b overlap."""
         box = overlap(a, b)
         assert box, (lower, a, b)
-        self.cuts(VIA_ABOVE[lower], box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
+        kind = VIA_ABOVE[lower]
+        margin = max(margin, ENCLOSURE.get(kind, 0))
+        self.cuts(kind, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
 
     def stack(self, box, bottom, top_metal, margin=0.1):
         """Metal on every level from bottom to top_metal over box, with cuts between."""
@@ -128,7 +141,9 @@ class Drawing:
         for level in range(first, last + 1):
             self.rect(METALS[level], *box)
         for level in range(first, last):
-            self.cuts(VIA_ABOVE[METALS[level]], box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin)
+            kind = VIA_ABOVE[METALS[level]]
+            inset = max(margin, ENCLOSURE.get(kind, 0))
+            self.cuts(kind, box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset)
         return box
 
     def region(self, layer, box, holes):
@@ -336,7 +351,7 @@ class Drawing:
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         library = gdstk.Library(self.cell.name, unit=1e-6, precision=1e-9)
-        library.add(self.cell)
+        library.add(self.cell, *self.cell.dependencies(True))
         library.write_gds(path)
         box = self.cell.bounding_box()
         print(f"{path}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")

@@ -27,7 +27,7 @@ for the benches loop, noise, closed, transient and startup (both ramps). `make c
 | ss_cold_rc_low | ss, -40 C, 1.62 V, R and C low | 69.94 | 69.9 | 9.65 | 11.40 | 35.7 | 9.9054 | 1.001 | 2.02 |
 | ff_hot_rc_high | ff, 85 C, 1.98 V, R and C high | 66.62 | 73.1 | 5.49 | 16.70 | 44.2 | 9.9061 | 0.677 | 1.35 |
 
-Every locked row is met at every crossing. The margins that the stage keeps at crossings also hold: A0 of at least 60 dB (worst 61.30 at fs_hot), gain over the swing of 9.8 to 10.2, noise at 100 kHz of at most 18 nV/rtHz (worst 17.52 at fs_hot_rhigh), phase margin of at least 60 degrees (worst 69.1) and bandwidth of at least 3.5 MHz (worst 5.32). The supply current is held at tt alone, and the spread here is the datasheet's (0.68 mA at ff_hot_rc_high to 1.00 mA at ss_cold_rc_low).
+Every locked row is met at every crossing. The design margins kept below the rows also hold at the crossings: A0 of at least 60 dB (worst 61.30 at fs_hot), gain over the swing of 9.8 to 10.2, noise at 100 kHz of at most 18 nV/rtHz (worst 17.52 at fs_hot_rhigh), phase margin of at least 60 degrees (worst 69.1) and bandwidth of at least 3.5 MHz (worst 5.32). The supply current is held at tt alone, and the spread here is the datasheet's (0.68 mA at ff_hot_rc_high to 1.00 mA at ss_cold_rc_low).
 
 For comparison, the same run at the five locked corners:
 
@@ -58,4 +58,4 @@ The first cut (40 uA tail, uncascoded mirror, M6 at 191/1 um) was run the same w
 | ss_cold_rc_low | ss, -40 C, 1.62 V, R and C low | 63.87 | 74.7 | 8.11 | 13.38 | 49.3 | 9.8712 | 0.957 | 1.82 |
 | ff_hot_rc_high | ff, 85 C, 1.98 V, R and C high | 61.00 | 76.6 | 4.64 | 19.17 | 60.9 | 9.8612 | 0.634 | 1.48 |
 
-Against the stage's margins the first cut also missed the 18 nV/rtHz noise figure at ss_hot_hv, sf_hot, fs_hot, fs_hot_rhigh and ff_hot_rc_high, and 62 dB of A0 at most hot crossings.
+Against the design margins the first cut also missed the 18 nV/rtHz noise figure at ss_hot_hv, sf_hot, fs_hot, fs_hot_rhigh and ff_hot_rc_high, and 62 dB of A0 at most hot crossings.
