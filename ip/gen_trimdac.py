@@ -17,17 +17,18 @@ DIODE_UNITS = 24
 UNIT_W = 2.5
 UNIT_L = 16.0
 
+# The 55 working units fill a 5 x 11 array, so bit 0 can sit alone at its centre,
+# and a ring of dummy units surrounds it
+ARRAY_COLUMNS = 5
+ARRAY_ROWS = 11
+DUMMY_UNITS = (ARRAY_COLUMNS + 2) * (ARRAY_ROWS + 2) - ARRAY_COLUMNS * ARRAY_ROWS
+assert ARRAY_COLUMNS * ARRAY_ROWS == DIODE_UNITS + 2**BITS - 1
+
 # Steering switches and gate drive inverters
 SWITCH_W = 1.0
 SWITCH_L = 0.5
 INVERTER_W = 0.42
 INVERTER_L = 0.5
-
-# Estimated wire loads, farads
-WIRE_IDAC = 40e-15
-WIRE_LOAD = 15e-15
-WIRE_SINK_PER_UNIT = 0.5e-15
-WIRE_GATE = 2e-15
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -44,10 +45,6 @@ def mos(name, drain, gate, source, body, model, width, length):
         f"{name} {drain} {gate} {source} {body} {model} W={number(width)} L={number(length)} nf=1 "
         f"ad={diffusion} as={diffusion} pd={perimeter} ps={perimeter}"
     )
-
-
-def femto(value):
-    return f"{value * 1e15:.4g}f"
 
 
 def netlist():
@@ -85,14 +82,9 @@ def netlist():
         lines.append(mos(f"Xinvert_p{bit}", f"trim{bit}_n", f"trim{bit}", "vdd", "vdd", PFET, INVERTER_W, INVERTER_L))
         lines.append(mos(f"Xinvert_n{bit}", f"trim{bit}_n", f"trim{bit}", "vss", "vss", NFET, INVERTER_W, INVERTER_L))
 
-    lines += ["", "* estimated wire loads"]
-    lines.append(f"Cwire_idac idac vss {femto(WIRE_IDAC)}")
-    lines.append(f"Cwire_load_diode load_diode vss {femto(WIRE_LOAD)}")
-    lines.append(f"Cwire_load_out load_out vss {femto(WIRE_LOAD)}")
-    for bit in range(BITS):
-        lines.append(f"Cwire_sink{bit} sink{bit} vss {femto(WIRE_SINK_PER_UNIT * 2**bit + WIRE_GATE)}")
-    for bit in range(BITS):
-        lines.append(f"Cwire_trim{bit}_n trim{bit}_n vss {femto(WIRE_GATE)}")
+    lines += ["", "* dummy units around the array, every terminal on vss"]
+    for index in range(DUMMY_UNITS):
+        lines.append(mos(f"Xdummy{index}", "vss", "vss", "vss", "vss", NFET, UNIT_W, UNIT_L))
     lines += [".ends preamp_trimdac", ""]
     return "\n".join(lines)
 
