@@ -1,4 +1,4 @@
-"""Model bench: block simulations for the model's parameters, the model, and the whole macro beside it."""
+"""Model bench: each block simulated alone for the model's parameters, the model, and the whole macro beside it."""
 
 import json
 import math
@@ -24,7 +24,20 @@ COMPARE_AT = (1e3, 100e3)
 NOISE_SWEEP = "dec 10 10 10meg 1"
 CODE_PINS = 5
 END_CODES = (0, 31)
-REST_NODES = ("inp", "fb", "out", "xota.tail", "load_diode", "load_out", "itail", "iout", "xota.s3")
+REST_NODES = ("inp", "inn", "fb", "out", "xota.tail", "load_diode", "load_out", "itail", "iout", "xota.s3")
+
+# design currents of the bias outputs, and the DAC's 31 sinks mirrored from 24 diode units
+NOMINAL_BIAS = {"itail": 10e-6, "iout": 10e-6}
+NOMINAL_IDAC = 1e-6
+DAC_SINKS = 31
+DAC_DIODES = 24
+BIAS_PINS = ("itail", "iout", "idac")
+
+# fb reaches inn through the inductor at DC only; at 1 Hz inn sees 2.5e-11 of fb
+LOOP_HENRY = 1e9
+LOOP_FARAD = 1.0
+AC_GROUND_LEAK = 1e-6
+RELTOL = 1e-5
 
 PAIR_UNIT = "sky130_fd_pr__pfet_01v8_lvt W=37.5 L=4 nf=1 ad=10.875 as=10.875 pd=75.58 ps=75.58"
 MIRROR_UNIT = "sky130_fd_pr__nfet_01v8_lvt W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58"
@@ -43,22 +56,31 @@ def set_code(code, vdd):
 
 
 def deck(title, header, netlist, vdd, circuit, control):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}", f"vdd vdd 0 {vdd}"]
+    # The default reltol lets a DC sweep stop 1e-3 of a node's voltage short, which moved the
+    # macro's rest offset by 6 uV at fs_hot. The offsets compared here are microvolts.
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".option reltol={RELTOL:g}",
+             f"vdd vdd 0 {vdd}"]
     lines += circuit + [".control", "set num_threads=1", "set filetype=ascii"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def amplifier(vdd, holds=None):
-    """Amplifier block biased by the bias block, trim DAC at mid-code, loaded by the divider."""
-    lines = trim_pins(preamp.MID_CODE, vdd) + [
+# amplifier block
+
+def amplifier(bias, load_sink, holds=None):
+    """Amplifier block alone on ideal bias currents, the divider as its load, the loop closed for DC only."""
+    lines = [
         f"vsource source 0 dc {REST_INPUT} ac 0",
         "rsource source inp 1k",
         "vref ref_source 0 0.40",
         f"rref ref_source ref {REF_PORT_OHM}",
-        "xbias vdd 0 itail iout idac preamp_bias",
-        "xota vdd 0 inp fb out itail iout load_diode load_out preamp_ota",
-        "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 load_diode load_out preamp_trimdac",
+        "xota vdd 0 inp inn out itail iout load_diode load_out preamp_ota",
+        f"iitail itail 0 {bias['itail']:.9g}",
+        f"iiout iout 0 {bias['iout']:.9g}",
+        f"iload_diode load_diode 0 {load_sink:.9g}",
+        f"iload_out load_out 0 {load_sink:.9g}",
         "xdivider out fb ref 0 preamp_divider",
+        f"lloop fb inn {LOOP_HENRY:g}",
+        f"cloop inn 0 {LOOP_FARAD:g}",
     ]
     # load nodes held at their rest voltages, so small signals there become currents
     for node, value in (holds or {}).items():
@@ -66,11 +88,15 @@ def amplifier(vdd, holds=None):
     return lines
 
 
-def levels_control():
+def rest_control():
     control = ["op"]
     for node in REST_NODES:
         control += [f"let node_value = v({node})", f'echo "rest {node} $&node_value"']
-    control.append("alter vsource acmag = 1")
+    return control
+
+
+def levels_control():
+    control = rest_control() + ["alter vsource acmag = 1"]
     for level in LEVELS:
         control += [
             f"alter vsource dc = {level}",
@@ -78,19 +104,20 @@ def levels_control():
             "let level_out = v(out)",
             f'echo "level {level} $&level_out"',
             "ac lin 1 1 1",
-            "let loop_a = v(out)/(v(inp) - v(fb))",
-            "let a_real = real(loop_a)",
-            "let a_imag = imag(loop_a)",
-            f'echo "open_loop {level} $&a_real $&a_imag"',
+            "let open_loop = v(out)/v(inp)",
+            "let a_real = real(open_loop)",
+            "let a_imag = imag(open_loop)",
+            "let leak = mag(v(inn))/mag(v(inp))",
+            f'echo "open_loop {level} $&a_real $&a_imag $&leak"',
         ]
     return control
 
 
 def small_signal_control():
-    return [
+    return rest_control() + [
         "alter vsource acmag = 1",
         "ac lin 1 1 1",
-        "let pair_gm = mag(i(vhold_load_out) - i(vhold_load_diode))/mag(v(inp) - v(fb))",
+        "let pair_gm = mag(i(vhold_load_out) - i(vhold_load_diode))/mag(v(inp) - v(inn))",
         "let common_share = mag(i(vhold_load_out) + i(vhold_load_diode))/mag(i(vhold_load_out) - i(vhold_load_diode))",
         'echo "gm1 $&pair_gm"',
         'echo "gm1_common_share $&common_share"',
@@ -101,6 +128,60 @@ def small_signal_control():
         'echo "gm3 $&mirror_gm"',
     ]
 
+
+# bias block
+
+def bias_circuit(pins):
+    return [
+        "xbias vdd 0 itail iout idac preamp_bias",
+        *(f"vhold_{pin} {pin} 0 {pins[pin]:.9g}" for pin in BIAS_PINS),
+    ]
+
+
+def bias_control():
+    # itail and iout sink current from their holds, idac drives current into its own
+    return [
+        "op",
+        "let pin_current = -i(vhold_itail)",
+        'echo "bias itail $&pin_current"',
+        "let pin_current = -i(vhold_iout)",
+        'echo "bias iout $&pin_current"',
+        "let pin_current = i(vhold_idac)",
+        'echo "bias idac $&pin_current"',
+    ]
+
+
+# trim DAC block
+
+def dac_circuit(idac, loads, vdd):
+    return trim_pins(preamp.MID_CODE, vdd) + [
+        f"iidac vdd idac {idac:.9g}",
+        "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 dac_diode dac_out preamp_trimdac",
+        f"vhold_diode hold_diode 0 {loads['load_diode']:.9g}",
+        f"rsense_diode hold_diode dac_diode {SENSE_OHM} noisy=0",
+        f"vhold_out hold_out 0 dc {loads['load_out']:.9g} ac 1",
+        f"rsense_out hold_out dac_out {SENSE_OHM} noisy=0",
+    ]
+
+
+def dac_pin_control():
+    return ["op", "let pin_voltage = v(idac)", 'echo "dac_pin idac $&pin_voltage"']
+
+
+def dac_control(vdd):
+    control = []
+    for code in (*END_CODES, preamp.MID_CODE):
+        control += set_code(code, vdd) + [
+            "op",
+            "let diode_sink = -i(vhold_diode)",
+            "let out_sink = -i(vhold_out)",
+            f'echo "dac_sink {code} $&diode_sink $&out_sink"',
+        ]
+    control += [f"noise v(dac_out, dac_diode) vhold_out {NOISE_SWEEP}", "setplot previous", "write dac.raw"]
+    return control
+
+
+# unit devices and the divider
 
 def units_circuit(rest):
     return [
@@ -151,27 +232,7 @@ def divider_control():
     ]
 
 
-def dac_circuit(rest, vdd):
-    return trim_pins(preamp.MID_CODE, vdd) + [
-        "xbias vdd 0 itail iout idac preamp_bias",
-        "xtrim vdd 0 idac trim0 trim1 trim2 trim3 trim4 dac_diode dac_out preamp_trimdac",
-        f"vhold_itail itail 0 {rest['itail']:.9g}",
-        f"vhold_iout iout 0 {rest['iout']:.9g}",
-        f"vhold_diode hold_diode 0 {rest['load_diode']:.9g}",
-        f"rsense_diode hold_diode dac_diode {SENSE_OHM} noisy=0",
-        f"vhold_out hold_out 0 dc {rest['load_out']:.9g} ac 1",
-        f"rsense_out hold_out dac_out {SENSE_OHM} noisy=0",
-    ]
-
-
-def dac_control(vdd):
-    control = []
-    for code in END_CODES:
-        control += set_code(code, vdd) + ["op", "let sink = i(vhold_out)", f'echo "dac_sink {code} $&sink"']
-    control += set_code(preamp.MID_CODE, vdd)
-    control += [f"noise v(dac_out, dac_diode) vhold_out {NOISE_SWEEP}", "setplot previous", "write dac.raw"]
-    return control
-
+# whole macro, the reference the model is compared with
 
 def macro_circuit(top, vdd):
     return [f".include {top}"] + trim_pins(preamp.MID_CODE, vdd) + [
@@ -221,21 +282,56 @@ def single(text, tag):
     return rows[0][0]
 
 
-def rest_voltages(text):
-    rest = {}
+def named(text, tag, names):
+    """Values printed as 'tag name value', every name required."""
+    values = {}
     for line in text.splitlines():
         parts = line.split()
-        if parts[:1] == ["rest"]:
+        if parts[:1] == [tag]:
             if len(parts) != 3:
-                raise BenchError(f"garbled rest line {line!r}")
+                raise BenchError(f"garbled {tag} line {line!r}")
             try:
-                rest[parts[1]] = float(parts[2])
+                values[parts[1]] = float(parts[2])
             except ValueError:
-                raise BenchError(f"garbled rest line {line!r}") from None
-    missing = [node for node in REST_NODES if node not in rest]
+                raise BenchError(f"garbled {tag} line {line!r}") from None
+    missing = [name for name in names if name not in values]
     if missing:
-        raise BenchError(f"rest voltages missing for {', '.join(missing)}")
-    return rest
+        raise BenchError(f"{tag} figures missing for {', '.join(missing)}")
+    return values
+
+
+def rest_voltages(text):
+    return named(text, "rest", REST_NODES)
+
+
+def bias_currents(text):
+    currents = named(text, "bias", BIAS_PINS)
+    for pin, value in currents.items():
+        if not value > 0:
+            raise BenchError(f"bias block gives {value} A on {pin}")
+    return currents
+
+
+def dac_sinks(text):
+    """Currents the DAC sinks from its diode and output sides, by code."""
+    sinks = {int(code): {"load_diode": diode, "load_out": out} for code, diode, out in records(text, "dac_sink", 3)}
+    if sorted(sinks) != sorted((*END_CODES, preamp.MID_CODE)):
+        raise BenchError("DAC sink currents missing")
+    return sinks
+
+
+def open_loop_levels(text):
+    """[(Vout, A), ...] from the amplifier deck, checked to be open-loop, positive and real."""
+    outputs = {row[0]: row[1] for row in records(text, "level", 2)}
+    open_loop = {row[0]: row[1:] for row in records(text, "open_loop", 4)}
+    if sorted(outputs) != LEVELS or sorted(open_loop) != LEVELS:
+        raise BenchError("levels missing from the amplifier run")
+    for level, (real, imag, leak) in open_loop.items():
+        if not real > 0 or abs(imag) > 0.05*real:
+            raise BenchError(f"open-loop gain at input {level} V is not a positive real number: {real} {imag}")
+        if not leak < AC_GROUND_LEAK:
+            raise BenchError(f"inn is not an AC ground at input {level} V: {leak:g} of the input")
+    return outputs, [[outputs[level], open_loop[level][0]] for level in LEVELS]
 
 
 def at(vectors, name, frequency):
@@ -285,7 +381,7 @@ def run_deck(work, name, text):
     return result.stdout
 
 
-def rest_offset(outputs):
+def tester_offset(outputs):
     """Offset referred to the rest point, as the production trim reads it, in volts."""
     try:
         return offset_uv(*(outputs[v] for v in TESTER_INPUTS), TESTER_INPUTS[0], TESTER_INPUTS[-1])*1e-6
@@ -301,51 +397,60 @@ def main():
     temperature_k = temp_c + 273.15
     top = Path("ip/preamp.spice").resolve()
 
-    try:
-        # amplifier block: rest, levels and A(Vout)
-        text = run_deck(work, "levels", deck("preamp model: amplifier levels", header, netlist, vdd,
-                                             amplifier(vdd), levels_control()))
-        rest = rest_voltages(text)
-        outputs = {row[0]: row[1] for row in records(text, "level", 2)}
-        open_loop = {row[0]: row[1:] for row in records(text, "open_loop", 3)}
-        if sorted(outputs) != LEVELS or sorted(open_loop) != LEVELS:
-            raise BenchError("levels missing from the amplifier run")
-        for level, (real, imag) in open_loop.items():
-            if not real > 0 or abs(imag) > 0.05*real:
-                raise BenchError(f"open-loop gain at input {level} V is not a positive real number: {real} {imag}")
-        levels = [[outputs[level], open_loop[level][0]] for level in LEVELS]
+    def simulate(name, title, circuit, control):
+        return run_deck(work, name, deck(f"preamp model: {title}", header, netlist, vdd, circuit, control))
 
-        # amplifier block, load nodes held: gm1 and gm3
+    try:
+        # pin voltages on design currents: amplifier pins and the DAC's diode
+        nominal_sink = NOMINAL_IDAC*DAC_SINKS/DAC_DIODES/2
+        nominal = rest_voltages(simulate("amplifier_nominal", "amplifier pins on design currents",
+                                         amplifier(NOMINAL_BIAS, nominal_sink), rest_control()))
+        loads = {node: nominal[node] for node in ("load_diode", "load_out")}
+        text = simulate("dac_nominal", "DAC pin on its design current",
+                        dac_circuit(NOMINAL_IDAC, loads, vdd), dac_pin_control())
+        pins = {"itail": nominal["itail"], "iout": nominal["iout"], **named(text, "dac_pin", ["idac"])}
+
+        # bias block alone, its outputs held at those voltages. The outputs are L=16 sinks and L=4
+        # sources, so 25 mV on a pin moves its current by under 0.1 %, and one pass is enough.
+        bias = bias_currents(simulate("bias", "bias block", bias_circuit(pins), bias_control()))
+
+        # trim DAC alone on the bias block's idac, outputs held at the amplifier's load voltages.
+        # The amplifier's own deck needs the DAC's total, so the DAC takes the load voltages of the
+        # design-current run. They differ by up to 25 mV, which moves the unit current by 0.1 %.
+        text = simulate("dac", "trim DAC", dac_circuit(bias["idac"], loads, vdd), dac_control(vdd))
+        sinks = dac_sinks(text)
+        unit_current = (sinks[31]["load_out"] - sinks[0]["load_out"])/31
+        mid = sinks[preamp.MID_CODE]
+        imbalance = mid["load_out"] - mid["load_diode"]
+        dac_total = mid["load_out"] + mid["load_diode"]
+        if not unit_current > 0 or not dac_total > 0:
+            raise BenchError(f"DAC unit current {unit_current} A, total {dac_total} A")
+        dac_noise = spectrum(read_raw(work/"dac.raw"), "onoise_spectrum", SENSE_OHM)
+
+        # amplifier alone on the bias block's currents, balanced DAC loads: rest, levels, A(Vout), offset
+        text = simulate("levels", "amplifier levels", amplifier(bias, dac_total/2), levels_control())
+        rest = rest_voltages(text)
+        outputs, levels = open_loop_levels(text)
+        amplifier_offset = tester_offset({v: outputs[v] for v in TESTER_INPUTS})
+
+        # the same, load nodes held: gm1 and gm3
         holds = {"load_diode": rest["load_diode"], "load_out": rest["load_out"]}
-        text = run_deck(work, "small_signal", deck("preamp model: gm1 and gm3", header, netlist, vdd,
-                                                   amplifier(vdd, holds), small_signal_control()))
+        text = simulate("small_signal", "gm1 and gm3", amplifier(bias, dac_total/2, holds), small_signal_control())
         gm1, gm3 = single(text, "gm1"), single(text, "gm3")
         common_share = single(text, "gm1_common_share")
 
-        # one pair unit and one mirror unit at their own bias
-        run_deck(work, "units", deck("preamp model: unit noise", header, netlist, vdd,
-                                     units_circuit(rest), units_control()))
+        # one pair unit and one mirror unit at the amplifier's own bias
+        simulate("units", "unit noise", units_circuit(rest), units_control())
         pair_unit = unit_parameters(read_raw(work/"pair_unit.raw"), "xpair", temperature_k)
         mirror_unit = unit_parameters(read_raw(work/"mirror_unit.raw"), "xmirror", temperature_k)
 
         # divider block
-        text = run_deck(work, "divider", deck("preamp model: divider", header, netlist, vdd,
-                                              divider_circuit(), divider_control()))
+        text = simulate("divider", "divider", divider_circuit(), divider_control())
         rf, rg = records(text, "divider", 2)[0]
         divider_noise = at(read_raw(work/"divider.raw"), "onoise_spectrum", THERMAL_AT)
 
-        # trim DAC biased by the bias block, its outputs held at the load voltages
-        text = run_deck(work, "dac", deck("preamp model: trim DAC", header, netlist, vdd,
-                                          dac_circuit(rest, vdd), dac_control(vdd)))
-        sinks = {int(row[0]): row[1] for row in records(text, "dac_sink", 2)}
-        if sorted(sinks) != sorted(END_CODES):
-            raise BenchError("DAC sink currents missing")
-        unit_current = abs(sinks[31] - sinks[0])/31
-        dac_noise = spectrum(read_raw(work/"dac.raw"), "onoise_spectrum", SENSE_OHM)
-
         # whole macro on transistors
-        text = run_deck(work, "macro", deck("preamp model: whole macro", header, netlist, vdd,
-                                            macro_circuit(top, vdd), macro_control(vdd)))
+        text = simulate("macro", "whole macro", macro_circuit(top, vdd), macro_control(vdd))
         macro = {}
         for code, level, value in records(text, "macro", 3):
             macro.setdefault(int(code), {})[level] = value
@@ -358,14 +463,15 @@ def main():
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "temp_c": temp_c,
         "vdd": vdd,
+        "bias": bias,
         "gm1": gm1,
         "gm3": gm3,
         "pair_unit": pair_unit,
         "mirror_unit": mirror_unit,
         "divider": {"rf": rf, "rg": rg, "rref": REF_PORT_OHM},
         "unit_current": unit_current,
-        "dac": {"noise": dac_noise},
-        "offset_mid": rest_offset({v: outputs[v] for v in TESTER_INPUTS}),
+        "dac": {"imbalance": imbalance, "total": dac_total, "noise": dac_noise},
+        "amplifier_offset": amplifier_offset,
         "levels": levels,
     }
     (work/"model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
@@ -374,8 +480,9 @@ def main():
         p = preamp.check(json.loads(json.dumps(p)))
         transistor_gain = (macro[preamp.MID_CODE][LEVELS[-1]] - macro[preamp.MID_CODE][LEVELS[0]])/(LEVELS[-1] - LEVELS[0])
         model_gain = preamp.gain(p)
-        transistor_offsets = {code: rest_offset(macro[code]) for code in END_CODES}
+        transistor_offsets = {code: tester_offset(macro[code]) for code in macro}
         transistor_step = (transistor_offsets[31] - transistor_offsets[0])/31
+        model_offset = preamp.offset_mid(p)
         figures = {}
         for frequency in COMPARE_AT:
             label = f"{frequency/1e3:.0f}k"
@@ -386,6 +493,16 @@ def main():
     except (ModelError, BenchError, KeyError, ZeroDivisionError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+
+    # the macro's own figures go beside the parameters for the records' comparison columns
+    p["whole_macro"] = {
+        "gain": transistor_gain,
+        "step": transistor_step,
+        "offset_mid": transistor_offsets[preamp.MID_CODE],
+        "noise_1k": figures["1k"][1],
+        "noise_100k": figures["100k"][1],
+    }
+    (work/"model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
 
     print(f"noise_error_pct = {figures['100k'][2]:.3f}")
     print(f"gain_agreement_pct = {preamp.error_pct(model_gain, transistor_gain):.4f}")
@@ -403,7 +520,15 @@ def main():
     print(f"open_loop_top_db = {20*math.log10(levels[-1][1]):.2f}")
     print(f"step_model_uv = {preamp.step(p)*1e6:.2f}")
     print(f"step_transistor_uv = {transistor_step*1e6:.2f}")
-    print(f"offset_mid_uv = {p['offset_mid']*1e6:.2f}")
+    print(f"offset_mid_uv = {model_offset*1e6:.2f}")
+    print(f"offset_transistor_mid_uv = {transistor_offsets[preamp.MID_CODE]*1e6:.2f}")
+    print(f"offset_mid_difference_uv = {(model_offset - transistor_offsets[preamp.MID_CODE])*1e6:.2f}")
+    print(f"offset_amplifier_uv = {amplifier_offset*1e6:.2f}")
+    print(f"dac_imbalance_na = {imbalance*1e9:.3f}")
+    print(f"dac_total_na = {dac_total*1e9:.2f}")
+    for pin in BIAS_PINS:
+        print(f"bias_{pin}_ua = {bias[pin]*1e6:.4f}")
+    print(f"load_shift_mv = {max(abs(rest[node] - loads[node]) for node in loads)*1e3:.3f}")
     print(f"gm1_ms = {gm1*1e3:.4f}")
     print(f"gm3_ms = {gm3*1e3:.4f}")
     print(f"gm1_common_share = {common_share:.4f}")

@@ -57,6 +57,16 @@ def trim_step(unit_current, gm1):
     return 2*unit_current/gm1
 
 
+def rest_offset(amplifier_offset, imbalance, gm1):
+    """Offset at code 16: the amplifier's own, plus the DAC's imbalance there over the pair's gm.
+
+    The imbalance is I(load_out) - I(load_diode). Extra current sunk from load_out turns M6 down
+    and raises the output, so a positive imbalance gives a positive offset, as a higher code does.
+    The loop makes the pair supply the difference, hence the 1/gm1.
+    """
+    return amplifier_offset + imbalance/gm1
+
+
 def offset(code, offset_mid, step):
     if code not in range(CODES):
         raise ModelError(f"code {code} outside 0 to {CODES - 1}")
@@ -128,6 +138,7 @@ def error_pct(model, reference):
 POSITIVE = ("gm1", "gm3", "unit_current")
 UNIT_KEYS = ("gm", "gamma", "kf", "af")
 DIVIDER_KEYS = ("rf", "rg", "rref")
+BIAS_KEYS = ("itail", "iout", "idac")
 
 
 def _number(record, key, where, positive=True):
@@ -147,7 +158,11 @@ def check(p):
     for key in POSITIVE:
         _number(p, key, "record")
     _number(p, "temp_c", "record", positive=False)
-    _number(p, "offset_mid", "record", positive=False)
+    _number(p, "amplifier_offset", "record", positive=False)
+    _number(p.get("dac"), "imbalance", "dac", positive=False)
+    _number(p.get("dac"), "total", "dac")
+    for key in BIAS_KEYS:
+        _number(p.get("bias"), key, "bias")
     if not p["temp_c"] > -273.15:
         raise ModelError("record: temp_c below absolute zero")
     for block in ("pair_unit", "mirror_unit"):
@@ -191,3 +206,7 @@ def gain(p):
 
 def step(p):
     return trim_step(p["unit_current"], p["gm1"])
+
+
+def offset_mid(p):
+    return rest_offset(p["amplifier_offset"], p["dac"]["imbalance"], p["gm1"])

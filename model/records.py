@@ -53,7 +53,7 @@ def swing_gain(p):
 def trim_yield(p, rng, seeds=SEEDS):
     """Seeds drawn about the record's mid-code offset, each trimmed by the production procedure."""
     step_uv = preamp.step(p)*1e6
-    mean_uv = p["offset_mid"]*1e6
+    mean_uv = preamp.offset_mid(p)*1e6
     residuals, refused = [], 0
     for _ in range(seeds):
         raw_uv = rng.gauss(mean_uv, RAW_SIGMA_UV)
@@ -75,15 +75,31 @@ def read_records(folder, corners=()):
     return [(path.stem, preamp.load(path)) for path in paths]
 
 
+def whole_macro(p, key):
+    """One of the whole macro's own figures, which the bench stores beside the parameters."""
+    try:
+        value = p["whole_macro"][key]
+    except (KeyError, TypeError):
+        raise ModelError(f"record for {p.get('corner', 'a corner')}: whole macro's {key} missing") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"record for {p.get('corner', 'a corner')}: whole macro's {key} is {value!r}")
+    return value
+
+
 def header(title, records):
     corners = ", ".join(name for name, _ in records)
     return [
         f"# {title}",
         "",
         f"Made by `{COMMAND}`, which runs `signoff sim signoff/preamp.toml model --corner NAME` at every "
-        f"corner of that configuration ({corners}) and then `python3 -m model.records`. "
-        "The figures come from the model, with parameters from block simulations of the extracted core "
-        "and of the other blocks' schematics. Generated file, do not edit.",
+        f"corner of that configuration ({corners}) and then `python3 -m model.records`. Generated file, do not edit.",
+        "",
+        "The figures come from the model. Its parameters come from simulations of each block alone. "
+        "The amplifier is biased by ideal currents at the bias block's own figures, with the divider as its "
+        "load and ideal sinks for the DAC. The DAC runs on the bias block's idac with its outputs held at the "
+        "amplifier's load voltages, and the divider runs on its own. No parameter comes from the whole macro, "
+        "which the model bench simulates only to compare with the model. The columns headed \"Whole macro\" "
+        "come from that transistor-level simulation of the whole macro at the same corner.",
         "",
     ]
 
@@ -95,8 +111,9 @@ def gain_record(records):
         f"about {SWING_STEP*1000:.0f} mV. A(Vout) is interpolated in dB between the levels. The departure is the input level's distance from the end-point "
         "line, referred to the input.",
         "",
-        "| Corner | End-point gain | Gain error % | Incremental gain min | at V | max | Largest departure uV |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | End-point gain | Whole macro | Gain error % | Incremental gain min | at V | max | "
+        "Largest departure uV |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for name, p in records:
         outputs, gains, end_point, departures = swing_gain(p)
@@ -104,9 +121,11 @@ def gain_record(records):
         ideal = preamp.ideal_gain(d["rf"], d["rg"], d["rref"])
         low = min(range(len(gains)), key=gains.__getitem__)
         worst = max(departures, key=abs)
-        lines.append(f"| {name} | {end_point:.4f} | {100*(1 - end_point/ideal):.3f} | {gains[low]:.4f} | "
+        lines.append(f"| {name} | {end_point:.4f} | {whole_macro(p, 'gain'):.4f} | {100*(1 - end_point/ideal):.3f} | "
+                     f"{gains[low]:.4f} | "
                      f"{outputs[low]:.3f} | {max(gains):.4f} | {worst*1e6:+.1f} |")
-    lines += ["", "Gain error is against the divider's own gain, 1 + Rf/(Rg + Rref), at each corner's resistances."]
+    lines += ["", "Gain error is against the divider's own gain, 1 + Rf/(Rg + Rref), at each corner's resistances. "
+              "The whole macro's gain is its DC sweep's end points, inputs 0.40 and 0.50 V."]
     return lines
 
 
@@ -116,15 +135,17 @@ def noise_record(records):
     lines += [
         f"RMS input noise over {band}, source resistor excluded, trim code 16.",
         "",
-        "| Corner | Total uV rms | Without flicker uV rms | 1 kHz nV/rtHz | 100 kHz nV/rtHz |",
-        "|---|---|---|---|---|",
+        "| Corner | Total uV rms | Without flicker uV rms | 1 kHz nV/rtHz | Whole macro | 100 kHz nV/rtHz | "
+        "Whole macro |",
+        "|---|---|---|---|---|---|---|",
     ]
     for name, p in records:
         total = preamp.integrated_noise(p, *NOISE_BAND)
         white = dict(p, pair_unit=dict(p["pair_unit"], kf=0.0), mirror_unit=dict(p["mirror_unit"], kf=0.0))
         thermal = preamp.integrated_noise(white, *NOISE_BAND)
         lines.append(f"| {name} | {total*1e6:.2f} | {thermal*1e6:.2f} | {preamp.noise_density(p, 1e3)*1e9:.2f} | "
-                     f"{preamp.noise_density(p, 100e3)*1e9:.2f} |")
+                     f"{whole_macro(p, 'noise_1k')*1e9:.2f} | {preamp.noise_density(p, 100e3)*1e9:.2f} | "
+                     f"{whole_macro(p, 'noise_100k')*1e9:.2f} |")
     lines += ["", "The flicker-free column sets both units' flicker coefficients to zero. "
               "The DAC's term keeps its own spectrum."]
     return lines
@@ -140,8 +161,9 @@ def trim_record(records):
         f"tester noise. The limit after trim is {TRIMMED_LIMIT_UV:.0f} uV. The production trim runs at tt, and "
         "the other corners show that each corner's step stays inside the procedure's window.",
         "",
-        "| Corner | Step uV | Seeds | Within limit | Refused | Largest residual uV | Sigma of residual uV |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Step uV | Whole macro | Mid-code offset uV | Whole macro | Seeds | Within limit | Refused | "
+        "Largest residual uV | Sigma of residual uV |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = 0
     for name, p in records:
@@ -152,7 +174,9 @@ def trim_record(records):
         largest = max((abs(value) for value in residuals), default=float("nan"))
         mean = sum(residuals)/len(residuals) if residuals else float("nan")
         sigma = math.sqrt(sum((value - mean)**2 for value in residuals)/max(len(residuals) - 1, 1))
-        lines.append(f"| {name} | {step_uv:.1f} | {SEEDS} | {within} | {refused} | {largest:.1f} | {sigma:.1f} |")
+        lines.append(f"| {name} | {step_uv:.1f} | {whole_macro(p, 'step')*1e6:.1f} | {preamp.offset_mid(p)*1e6:.1f} | "
+                     f"{whole_macro(p, 'offset_mid')*1e6:.1f} | {SEEDS} | {within} | {refused} | {largest:.1f} | "
+                     f"{sigma:.1f} |")
     verdict = "Every seed met the limit." if failures == 0 else f"{failures} seeds missed the limit or were refused."
     lines += ["", verdict]
     return lines

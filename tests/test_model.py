@@ -11,17 +11,20 @@ from model.bench import BenchError, records, rest_voltages, single, unit_paramet
 from model.preamp import ModelError
 
 CASES = Path(__file__).parent/"cases"/"model"
+DAC_NETLIST = Path(__file__).parent.parent/"ip"/"preamp_trimdac.spice"
 KT_300 = 4*preamp.BOLTZMANN*300.0
+GAIN_ROW_MAX_PCT = 0.2
 
 
 def flat_record(density):
     """A record whose every term is white, so the sum is known by hand."""
     unit = {"gm": 1e-4, "gamma": 1.0, "kf": 0.0, "af": 1.0}
     return {
-        "temp_c": 300 - 273.15, "gm1": 1e-3, "gm3": 0.5e-3, "unit_current": 40e-9, "offset_mid": 0.0,
+        "temp_c": 300 - 273.15, "gm1": 1e-3, "gm3": 0.5e-3, "unit_current": 40e-9, "amplifier_offset": 0.0,
+        "bias": {"itail": 10e-6, "iout": 10e-6, "idac": 1e-6},
         "pair_unit": dict(unit), "mirror_unit": dict(unit),
         "divider": {"rf": 1800.0, "rg": 200.0, "rref": 1.0},
-        "dac": {"noise": [[1.0, density], [1e7, density]]},
+        "dac": {"imbalance": 0.0, "total": 1.24e-6, "noise": [[1.0, density], [1e7, density]]},
         "levels": [[0.4, 1000.0], [1.4, 1000.0]],
     }
 
@@ -64,11 +67,43 @@ def test_one_level_is_refused():
         preamp.end_point_gain(1800, 200, 1, [(0.9, 2000.0)])
 
 
+def test_halved_open_loop_gain_moves_the_gain_row():
+    p = preamp.load(CASES/"tt.json")
+    d = p["divider"]
+    ideal = preamp.ideal_gain(d["rf"], d["rg"], d["rref"])
+    gain = preamp.gain(p)
+    halved = preamp.gain(dict(p, levels=[[vout, a/2] for vout, a in p["levels"]]))
+    transistor = p["whole_macro"]["gain"]
+
+    # gain error goes as 1/(A beta), so it doubles
+    error, halved_error = (100*(1 - value/ideal) for value in (gain, halved))
+    assert halved_error/error == pytest.approx(2.0, rel=0.02)
+
+    # against the same transistor gain the model moves by that much, and the row fails
+    assert 100*(gain - halved)/transistor == pytest.approx(halved_error - error, rel=0.01)
+    assert preamp.error_pct(gain, transistor) < GAIN_ROW_MAX_PCT
+    assert preamp.error_pct(halved, transistor) > GAIN_ROW_MAX_PCT
+
+
 # offset against code
 
 def test_step_by_hand():
     # 2 x 41.6 nA / 0.4357 mS = 191.0 uV
     assert preamp.trim_step(41.6e-9, 0.4357e-3) == pytest.approx(190.96e-6, rel=1e-4)
+
+
+def test_rest_offset_by_hand():
+    # 42 nA over 0.42 mS is 100 uV, added to the amplifier's own offset with the imbalance's sign
+    assert preamp.rest_offset(-100e-6, 42e-9, 0.42e-3) == pytest.approx(0.0, abs=1e-12)
+    assert preamp.rest_offset(-100e-6, -42e-9, 0.42e-3) == pytest.approx(-200e-6)
+    assert preamp.rest_offset(50e-6, 0.0, 0.42e-3) == pytest.approx(50e-6)
+
+
+def test_offset_mid_of_a_record():
+    p = flat_record(2e-12)
+    p["amplifier_offset"], p["dac"]["imbalance"] = 30e-6, -20e-9
+    # -20 nA over 1 mS is -20 uV
+    assert preamp.offset_mid(p) == pytest.approx(10e-6)
 
 
 def test_offset_line():
@@ -126,11 +161,12 @@ def test_interpolation_on_log_axes():
 
 def test_typical_record():
     p = preamp.load(CASES/"tt.json")
-    # the model bench printed 13.933 nV, 40.80 nV, 9.9085 and 190.97 uV for this record
-    assert preamp.noise_density(p, 100e3) == pytest.approx(13.933e-9, rel=1e-3)
-    assert preamp.noise_density(p, 1e3) == pytest.approx(40.80e-9, rel=1e-3)
-    assert preamp.gain(p) == pytest.approx(9.9085, rel=1e-4)
-    assert preamp.step(p) == pytest.approx(190.97e-6, rel=1e-4)
+    # the model bench printed 13.988 nV, 40.694 nV, 9.91403, 195.15 uV and -84.19 uV for this record
+    assert preamp.noise_density(p, 100e3) == pytest.approx(13.988e-9, rel=1e-3)
+    assert preamp.noise_density(p, 1e3) == pytest.approx(40.694e-9, rel=1e-3)
+    assert preamp.gain(p) == pytest.approx(9.91403, rel=1e-5)
+    assert preamp.step(p) == pytest.approx(195.15e-6, rel=1e-4)
+    assert preamp.offset_mid(p) == pytest.approx(-84.19e-6, rel=1e-3)
 
 
 def test_mirror_term_dropped_reads_low():
@@ -138,7 +174,7 @@ def test_mirror_term_dropped_reads_low():
     full = preamp.noise_density(p, 100e3)
     without_mirror = preamp.noise_density(p, 100e3, leave_out=("mirror",))
     shortfall = 1 - without_mirror/full
-    # about 8.4 nV against 13.9 nV: the mirror's term must not be left out
+    # about 8.4 nV against 14.0 nV: the mirror's term must not be left out
     assert 0.3 < shortfall < 0.5
 
 
@@ -166,6 +202,17 @@ def test_bad_record_fails(name):
 def test_unphysical_value_fails(tmp_path, key, value):
     record = json.loads((CASES/"tt.json").read_text())
     record[key] = value
+    path = tmp_path/"record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError):
+        preamp.load(path)
+
+
+@pytest.mark.parametrize("block, key", [(None, "amplifier_offset"), (None, "gm1"), ("dac", "imbalance"),
+                                        ("dac", "total"), ("bias", "idac"), ("divider", "rg"), (None, "bias")])
+def test_record_missing_a_block_figure_fails(tmp_path, block, key):
+    record = json.loads((CASES/"tt.json").read_text())
+    del (record[block] if block else record)[key]
     path = tmp_path/"record.json"
     path.write_text(json.dumps(record))
     with pytest.raises(ModelError):
@@ -223,21 +270,61 @@ def test_printed_records():
 
 
 def test_rest_voltages_complete_or_fail():
-    nodes = ("inp", "fb", "out", "xota.tail", "load_diode", "load_out", "itail", "iout", "xota.s3")
-    text = "".join(f"rest {node} {0.1*k:.2f}\n" for k, node in enumerate(nodes))
-    assert rest_voltages(text)["out"] == pytest.approx(0.2)
+    text = "".join(f"rest {node} {0.1*k:.2f}\n" for k, node in enumerate(bench.REST_NODES))
+    assert rest_voltages(text)["inn"] == pytest.approx(0.1)
     with pytest.raises(BenchError):
-        rest_voltages(text.replace("rest xota.s3 0.80\n", ""))
+        rest_voltages(text.replace("rest xota.s3 0.90\n", ""))
     with pytest.raises(BenchError):
         rest_voltages(text + "rest out\n")
 
 
-def test_rest_offset_either_sign():
+def test_tester_offset_either_sign():
     # gain 10 about the rest point; 1 mV high at the output is 100 uV at the input
-    assert bench.rest_offset({0.44: 0.801, 0.45: 0.901, 0.46: 1.001}) == pytest.approx(100e-6)
-    assert bench.rest_offset({0.44: 0.799, 0.45: 0.899, 0.46: 0.999}) == pytest.approx(-100e-6)
+    assert bench.tester_offset({0.44: 0.801, 0.45: 0.901, 0.46: 1.001}) == pytest.approx(100e-6)
+    assert bench.tester_offset({0.44: 0.799, 0.45: 0.899, 0.46: 0.999}) == pytest.approx(-100e-6)
     with pytest.raises(BenchError):
-        bench.rest_offset({0.44: 1.0, 0.45: 0.9, 0.46: 0.8})
+        bench.tester_offset({0.44: 1.0, 0.45: 0.9, 0.46: 0.8})
+
+
+# each block's figures, complete or refused
+
+def test_bias_currents_complete_or_fail():
+    text = "bias itail 9.8e-06\nbias iout 9.8e-06\nbias idac 1.01e-06\n"
+    assert bench.bias_currents(text)["idac"] == pytest.approx(1.01e-6)
+    for bad in (text.replace("bias idac 1.01e-06\n", ""), text.replace("9.8e-06\nbias idac", "-1e-09\nbias idac")):
+        with pytest.raises(BenchError):
+            bench.bias_currents(bad)
+
+
+def test_dac_sinks_need_every_code():
+    text = "dac_sink 0 1.3e-06 1e-12\ndac_sink 31 1e-12 1.3e-06\ndac_sink 16 6.3e-07 6.7e-07\n"
+    sinks = bench.dac_sinks(text)
+    assert sinks[16]["load_out"] - sinks[16]["load_diode"] == pytest.approx(40e-9)
+    with pytest.raises(BenchError):
+        bench.dac_sinks(text.replace("dac_sink 16 6.3e-07 6.7e-07\n", ""))
+
+
+def amplifier_text(leak=1e-9, skip=None):
+    lines = []
+    for level in bench.LEVELS:
+        if level != skip:
+            lines += [f"level {level} {0.4 + 10*(level - 0.40):.4f}", f"open_loop {level} 2500 -0.1 {leak}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_open_loop_levels_complete_and_open():
+    outputs, levels = bench.open_loop_levels(amplifier_text())
+    assert outputs[0.45] == pytest.approx(0.9)
+    assert levels[-1] == [pytest.approx(1.4), 2500.0]
+    for bad in (amplifier_text(skip=0.47), amplifier_text(leak=1e-3)):
+        with pytest.raises(BenchError):
+            bench.open_loop_levels(bad)
+
+
+def test_dac_unit_counts_match_the_netlist():
+    devices = [line.split()[0] for line in DAC_NETLIST.read_text().splitlines() if line.startswith("X")]
+    assert sum(name.startswith("Xdiode") for name in devices) == bench.DAC_DIODES
+    assert sum(name.startswith("Xunit") for name in devices) == bench.DAC_SINKS
 
 
 # long records
@@ -277,7 +364,6 @@ def test_falling_gain_bows_the_input_line():
 
 def test_trim_of_known_draws():
     p = flat_record(2e-12)
-    p["offset_mid"] = 0.0
     p["unit_current"] = 100e-9
     # step 2 x 100 nA / 1 mS = 200 uV: 1000 uV takes code 11 exactly, 1050 uV leaves 50 uV, -1070 uV leaves -70 uV
     step_uv, residuals, refused = records_module.trim_yield(p, FixedDraws([1000.0, 1050.0, -1070.0]), seeds=3)
@@ -302,3 +388,19 @@ def test_records_in_the_order_given(tmp_path):
     assert [name for name, _ in records_module.read_records(tmp_path)] == ["ss_cold", "tt"]
     with pytest.raises(ModelError):
         records_module.read_records(tmp_path, ["tt", "ff_hot"])
+
+
+def test_records_name_their_sources(tmp_path):
+    (tmp_path/"in").mkdir()
+    (tmp_path/"in"/"tt.json").write_text((CASES/"tt.json").read_text())
+    assert records_module.main(["records", str(tmp_path/"in"), str(tmp_path/"out"), "tt"]) == 0
+    gain = (tmp_path/"out"/"model-gain.md").read_text()
+    assert "each block alone" in gain and "| End-point gain | Whole macro |" in gain
+    assert "| tt | 9.9141 | 9.9130 |" in gain
+
+
+def test_records_without_the_macro_figures_fail(tmp_path):
+    record = json.loads((CASES/"tt.json").read_text())
+    del record["whole_macro"]["step"]
+    (tmp_path/"tt.json").write_text(json.dumps(record))
+    assert records_module.main(["records", str(tmp_path), str(tmp_path/"out"), "tt"]) == 1
