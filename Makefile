@@ -11,10 +11,10 @@ MATPLOTLIB = 3.11.2
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps plot-deps render-deps all tables sizes netlists gds layout-png sim test signoff check crossings ref-sweep \
+.PHONY: deps plot-deps render-deps all tables sizes netlists gds wiring lef layout-png sim test signoff check crossings ref-sweep \
 	offset-temperature ota-rc plots curves-corners model-records clean
 
-all: tables netlists gds
+all: tables netlists gds lef
 
 # Python packages the scripts and tests import
 deps:
@@ -49,6 +49,18 @@ gds: deps
 	@for cell in $(LAYOUTS); do \
 		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
+
+# the wiring between the blocks, from the extractions of the top level and its blocks
+wiring: gds
+	signoff extract signoff/preamp_macro.toml preamp preamp_bias preamp_ota preamp_trimdac preamp_divider
+	$(PYTHON) benches/wiring.py
+
+# the macro's abstract, written by Magic from the assembled GDS
+lef: gds
+	@mkdir -p build/lef
+	cd build/lef && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		< ../../layout/lef.tcl > magic.log 2>&1
+	@test -s build/lef/preamp.lef || { echo "Magic wrote no LEF, see build/lef/magic.log"; exit 1; }
 
 layout-png: gds render-deps
 	$(PYTHON) layout/render.py build/gds/preamp_ota.gds doc/preamp_ota_layout.png

@@ -3,6 +3,7 @@
 .include $ROOT/ip/preamp_ota.spice
 .include $ROOT/ip/preamp_trimdac.spice
 .include $ROOT/ip/preamp_divider.spice
+.include $ROOT/benches/wiring.spice
 
 vdd vdd 0 {vdd}
 vlow trim_low 0 0
@@ -10,7 +11,7 @@ vhigh trim_high 0 {vdd}
 vsource source 0 dc 0.45 ac 0
 rsource source inp 1k
 vref ref_source 0 0.40
-rref ref_source ref 1
+rref ref_source ref {1 + strap_ohm}
 cload out 0 5p
 
 * leaves wired as in the top level
@@ -18,14 +19,7 @@ xbias vdd 0 itail iout idac preamp_bias
 xota vdd 0 inp inn out itail iout load_diode load_out preamp_ota
 xtrim vdd 0 idac trim_low trim_low trim_low trim_low trim_high load_diode load_out preamp_trimdac
 xdivider out fb ref 0 preamp_divider
-cw_inp inp 0 10f
-cw_fb fb 0 8f
-cw_out out 0 15f
-cw_itail itail 0 10f
-cw_iout iout 0 10f
-cw_idac idac 0 10f
-cw_load_diode load_diode 0 8f
-cw_load_out load_out 0 8f
+xwiring 0 inp fb out itail iout idac load_diode load_out ref preamp_wiring
 
 * probe
 vprobe inn fb dc 0 ac 0

@@ -4,6 +4,7 @@
 .include $ROOT/ip/preamp_trimdac.spice
 .include $ROOT/ip/preamp_divider.spice
 .include $ROOT/ip/preamp.spice
+.include $ROOT/benches/wiring.spice
 
 vdd vdd 0 {vdd}
 vtrim0 trim0 0 0
@@ -14,8 +15,9 @@ vtrim4 trim4 0 0
 vsource source 0 dc 0.45 ac 1
 rsource source inp 1k noisy=0
 vref ref_source 0 0.40
-rref ref_source ref 1 noisy=0
+rref ref_source ref {1 + strap_ohm} noisy=0
 xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 preamp
+xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
 cload out 0 5p
 
 .control

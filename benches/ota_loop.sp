@@ -4,11 +4,11 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 inp inn out itail iout load_diode load_out preamp_ota
 
-* bias block outputs and the trim DAC at mid code
+* bias block outputs, and the trim DAC's 31 sinks of idac/24 split evenly
 iitail itail 0 10u
 iiout iout 0 10u
-idac_diode load_diode 0 0.5u
-idac_out load_out 0 0.5u
+idac_diode load_diode 0 0.646u
+idac_out load_out 0 0.646u
 
 * bridge source and the divider as the macro loads the amplifier
 vsource source 0 dc 0.45 ac 0

@@ -4,6 +4,7 @@
 .include $ROOT/ip/preamp_trimdac.spice
 .include $ROOT/ip/preamp_divider.spice
 .include $ROOT/ip/preamp.spice
+.include $ROOT/benches/wiring.spice
 
 vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vtrim_low trim_low 0 0
@@ -12,8 +13,9 @@ vramp ramp_end 0 {ramp_us*1u}
 vsource source 0 0.45
 rsource source inp 1k
 vref ref_source 0 0.40
-rref ref_source ref 1
+rref ref_source ref {1 + strap_ohm}
 xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
+xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
 cload out 0 5p
 
 .tran 10n {ramp_us*1u + 40u} 0 50n

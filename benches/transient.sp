@@ -4,6 +4,7 @@
 .include $ROOT/ip/preamp_trimdac.spice
 .include $ROOT/ip/preamp_divider.spice
 .include $ROOT/ip/preamp.spice
+.include $ROOT/benches/wiring.spice
 
 * supply ramp and trim code 16, pins following the supply
 vdd vdd 0 pwl(0 0 2u {vdd})
@@ -17,9 +18,10 @@ rsource source inp 1k
 * reference through its 1 ohm port limit
 .param ref_ohm=1
 vref ref_source 0 0.40
-rref ref_source ref {max(ref_ohm, 1u)}
+rref ref_source ref {max(ref_ohm + strap_ohm, 1u)}
 
 xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
+xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
 cload out 0 5p
 
 * replica of M6 at the amplifier's node voltages, for its current without naming its devices

@@ -281,10 +281,9 @@ for net in TRUNKS:
         touching.append(heads[net])
     y0 = min(bus[1] for bus in touching)
     y1 = max(bus[3] for bus in touching)
-    if net in ("itail", "iout"):
+    # the three outputs leave at the bottom edge, towards the amplifier and the DAC
+    if net in ("itail", "iout", "idac"):
         y0 = p_ring["metal"]["bottom"][1]
-    if net == "idac":
-        y1 = n_ring["metal"]["top"][3]
     if net == "vss":
         y0 = p_ring["metal"]["top"][1]
     x = trunk_x[net]
@@ -299,12 +298,9 @@ drawing.stack(vss_drop, "met1", "met3")
 
 # ports at the edges
 edge_bottom = p_ring["metal"]["bottom"][1]
-edge_top = n_ring["metal"]["top"][3]
-for net in ("itail", "iout"):
+for net in ("itail", "iout", "idac"):
     box = trunk_boxes[net]
     pin("met3", net, (box[0], edge_bottom, box[2], edge_bottom + 1.0))
-box = trunk_boxes["idac"]
-pin("met3", "idac", (box[0], edge_top - 1.0, box[2], edge_top))
 pin("met1", "vdd", n_ring["metal"]["top"])
 pin("met1", "vss", p_ring["metal"]["bottom"])
 # the start-up testbench reads the core's resistor voltage

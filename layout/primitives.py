@@ -1,4 +1,5 @@
 # Drawing primitives shared by the preamplifier's layout scripts (SKY130, gdstk)
+import math
 import os
 from types import SimpleNamespace
 
@@ -95,14 +96,41 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
         return (x0, y0, x1, y1)
 
-    def place(self, path, x, y):
-        """A reference to the top cell of a built GDS at (x, y); returns its labels moved there."""
+    def place(self, path, x, y, turn=0, mirror=False):
+        """A reference to the top cell of a built GDS, turned by quarter turns and mirrored left to
+        right, with its origin at (x, y); returns the placed box and the labels at their new places."""
         library = gdstk.read_gds(path)
         child = library.top_level()[0]
-        self.cell.add(gdstk.Reference(child, (x, y)))
+        if mirror:
+            reference = gdstk.Reference(child, (x, y), rotation=math.pi * (turn / 2 + 1), x_reflection=True)
+        else:
+            reference = gdstk.Reference(child, (x, y), rotation=math.pi * turn / 2)
+        self.cell.add(reference)
+
+        def moved(px, py):
+            if mirror:
+                px = -px
+            for _ in range(turn % 4):
+                px, py = -py, px
+            return snap(px + x), snap(py + y)
+
         names = {number: name for name, number in LABEL.items()}
-        return {label.text: (names[(label.layer, label.texttype)], snap(label.origin[0] + x), snap(label.origin[1] + y))
-                for label in child.labels}
+        corners = [moved(px, py) for px, py in child.bounding_box()]
+        box = (min(c[0] for c in corners), min(c[1] for c in corners), max(c[0] for c in corners),
+               max(c[1] for c in corners))
+        labels = {label.text: (names[(label.layer, label.texttype)], *moved(*label.origin)) for label in child.labels}
+
+        # each label's pin shape, where it has one
+        pins = {}
+        for label in child.labels:
+            for polygon in child.polygons:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                if ((polygon.layer, polygon.datatype) == PIN.get(names[(label.layer, label.texttype)])
+                        and x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1):
+                    ends = [moved(x0, y0), moved(x1, y1)]
+                    pins[label.text] = (min(e[0] for e in ends), min(e[1] for e in ends),
+                                        max(e[0] for e in ends), max(e[1] for e in ends))
+        return box, labels, pins
 
     def label(self, layer, text, box):
         x = snap((box[0] + box[2]) / 2)

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ TESTER_INPUTS = (0.44, 0.45, 0.46)
 REST_OUTPUT = 0.90
 SENSE_OHM = 1.0
 REF_PORT_OHM = 1.0
+WIRING = Path("benches/wiring.spice")
 THERMAL_AT = 100e3
 FLICKER_AT = (10.0, 1e3)
 COMPARE_AT = (1e3, 100e3)
@@ -64,6 +66,18 @@ def deck(title, header, netlist, vdd, circuit, control):
     return "\n".join(lines) + "\n"
 
 
+def strap_ohm(path=WIRING):
+    """The macro's own reference path, which the benches add to the port's 1 ohm."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    match = re.search(r"^\.param strap_ohm\s*=\s*([0-9.eE+-]+)\s*$", text, flags=re.M)
+    if not match:
+        raise BenchError(f"no strap_ohm parameter in {path}")
+    return float(match.group(1))
+
+
 # amplifier block
 
 def amplifier(bias, load_sink, holds=None):
@@ -72,7 +86,7 @@ def amplifier(bias, load_sink, holds=None):
         f"vsource source 0 dc {REST_INPUT} ac 0",
         "rsource source inp 1k",
         "vref ref_source 0 0.40",
-        f"rref ref_source ref {REF_PORT_OHM}",
+        f"rref ref_source ref {REF_PORT_OHM + strap_ohm()}",
         "xota vdd 0 inp inn out itail iout load_diode load_out preamp_ota",
         f"iitail itail 0 {bias['itail']:.9g}",
         f"iiout iout 0 {bias['iout']:.9g}",
@@ -235,12 +249,13 @@ def divider_control():
 # whole macro, the reference the model is compared with
 
 def macro_circuit(top, vdd):
-    return [f".include {top}"] + trim_pins(preamp.MID_CODE, vdd) + [
+    return [f".include {top}", f".include {WIRING.resolve()}"] + trim_pins(preamp.MID_CODE, vdd) + [
         f"vsource source 0 dc {REST_INPUT} ac 1",
         "rsource source inp 1k noisy=0",
         "vref ref_source 0 0.40",
-        f"rref ref_source ref {REF_PORT_OHM} noisy=0",
+        f"rref ref_source ref {{{REF_PORT_OHM} + strap_ohm}} noisy=0",
         "xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 preamp",
+        "xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring",
         "cload out 0 5p",
     ]
 
@@ -468,7 +483,7 @@ def main():
         "gm3": gm3,
         "pair_unit": pair_unit,
         "mirror_unit": mirror_unit,
-        "divider": {"rf": rf, "rg": rg, "rref": REF_PORT_OHM},
+        "divider": {"rf": rf, "rg": rg, "rref": REF_PORT_OHM + strap_ohm()},
         "unit_current": unit_current,
         "dac": {"imbalance": imbalance, "total": dac_total, "noise": dac_noise},
         "amplifier_offset": amplifier_offset,
@@ -515,7 +530,7 @@ def main():
         print(f"noise_{name}_100k_nv = {math.sqrt(value)*1e9:.3f}")
     print(f"gain_model = {model_gain:.5f}")
     print(f"gain_transistor = {transistor_gain:.5f}")
-    print(f"gain_ideal = {preamp.ideal_gain(rf, rg, REF_PORT_OHM):.5f}")
+    print(f"gain_ideal = {preamp.ideal_gain(rf, rg, REF_PORT_OHM + strap_ohm()):.5f}")
     print(f"open_loop_rest_db = {20*math.log10(levels[5][1]):.2f}")
     print(f"open_loop_top_db = {20*math.log10(levels[-1][1]):.2f}")
     print(f"step_model_uv = {preamp.step(p)*1e6:.2f}")

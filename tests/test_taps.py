@@ -8,7 +8,7 @@ from layout.taps import TapError, floating_taps
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = sorted((ROOT/"build"/"gds").glob("*.gds"))
-CELLS = ["preamp_ota"]
+CELLS = ["preamp_ota", "preamp_divider", "preamp_bias", "preamp_trimdac", "preamp"]
 
 
 def test_every_drawn_cell_is_built():

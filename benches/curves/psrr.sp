@@ -4,6 +4,7 @@
 .include $ROOT/ip/preamp_trimdac.spice
 .include $ROOT/ip/preamp_divider.spice
 .include $ROOT/ip/preamp.spice
+.include $ROOT/benches/wiring.spice
 
 * The high trim pin is tied to vdd because the pins are driven from the same supply.
 vdd vdd 0 dc {vdd} ac 0
@@ -11,8 +12,9 @@ vlow trim_low 0 0
 vsource source 0 dc 0.45 ac 0
 rsource source inp 1k
 vref ref_source 0 0.40
-rref ref_source ref 1
+rref ref_source ref {1 + strap_ohm}
 xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low vdd preamp
+xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
 cload out 0 5p
 
 .control

@@ -4,6 +4,7 @@
 .include $ROOT/ip/preamp_trimdac.spice
 .include $ROOT/ip/preamp_divider.spice
 .include $ROOT/ip/preamp.spice
+.include $ROOT/benches/wiring.spice
 
 * power-up, then from rest +10 mV at 10 us, full swing up at 20 us and down at 25 us
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -13,8 +14,9 @@ vsource source 0 pwl(0 0.45 10u 0.45 10.02u 0.46 15u 0.46 15.02u 0.40 20u 0.40 2
 + 25u 0.50 25.02u 0.40 30u 0.40)
 rsource source inp 1k
 vref ref_source 0 0.40
-rref ref_source ref 1
+rref ref_source ref {1 + strap_ohm}
 xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
+xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
 cload out 0 5p
 
 * The 1 ns ceiling sets the resolution of the settling times.
