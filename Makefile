@@ -64,6 +64,7 @@ lef: gds
 
 layout-png: gds render-deps
 	$(PYTHON) layout/render.py build/gds/preamp_ota.gds doc/preamp_ota_layout.png
+	$(PYTHON) layout/render.py build/gds/preamp.gds doc/preamp_layout.png
 
 # whole macro at the typical corner, one bench after another
 sim: deps netlists gds

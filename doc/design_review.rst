@@ -248,6 +248,134 @@ Cases 23 to 30 come from a read of the macro with its core drawn, and cases
      - The netlist writes ``XCc load_out out`` and the layout puts the
        met3 bottom plate on ``out``.
      - lvs of ``signoff/preamp_ota.toml``, which passes in CI.
+   * - 23
+     - The deck that gave the model its A(Vout), gm1, gm3 and rest offset
+       wired the bias, amplifier, DAC and divider as the top level does,
+       with the loop closed. Its A/(1 + A beta) was the macro's own gain,
+       so model_gain compared the macro with itself (0.0007 to 0.0086 %)
+       and could not fail.
+     - major
+     - The model takes its parameters from each block alone: the bias
+       block's currents from its own deck, the amplifier alone on ideal
+       currents at those values with the divider block as its load and
+       the loop closed for DC only, and the DAC alone. The rest offset is
+       the amplifier's own offset plus the DAC's imbalance at code 16 over
+       gm1.
+     - row model_gain at every corner in ``signoff run
+       signoff/preamp.toml`` (CI); ``tests/test_model.py`` halves the
+       amplifier's A(Vout) in a typical record and the row moves from
+       0.011 % to 0.40 %.
+   * - 24
+     - The three centre tap columns of ``preamp_ota`` had contacts and li
+       but no metal, so they were tied to nothing. Magic's latch-up rule
+       counts any contacted tap and lvs merges a tap into its well, so
+       both passed.
+     - major
+     - Every tap that a script draws carries mcon and met1 to its supply:
+       the pair's columns join a met2 vdd bus, the mirror's column its vss
+       bus.
+     - ``tests/test_taps.py`` on every built GDS, and its floating-tap
+       case in ``tests/cases/taps``, which must fail.
+   * - 25
+     - ``make sim`` failed on a fresh clone because nothing built the
+       layout that the sign-off configuration names, and so did every
+       other target that simulates. ``make layout-png`` called a Python
+       that the Makefile did not define.
+     - major
+     - Every target that simulates builds the layouts first, and
+       ``.ci/run`` runs ``make sim`` and then ``make check``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 26
+     - Sizes and wire loads were typed twice: the top level's wire loads
+       in both loop decks, M6's replica in the transient bench and the
+       model's pair and mirror units, with nothing comparing the copies
+       with the netlist.
+     - minor
+     - The wiring between the blocks comes from one generated include,
+       ``benches/wiring.spice``, that every deck of the macro and both
+       loop decks use. Tests compare M6's replica and the model's units
+       with the amplifier's netlist.
+     - ``tests/test_netlists.py`` (replica and unit sizes against the
+       netlist, and no ideal element in any drawn cell);
+       ``tests/test_wiring.py``.
+   * - 27
+     - The mirror's single ABBA row is split by a tap column. M3's end
+       fingers faced dummy poly while M4's faced the bare tap, so the two
+       halves saw different surroundings.
+     - minor
+     - A dummy gate on each side of the mirror's centre tap.
+     - rows offset_trimmed and drift_trimmed over 20 seeds on the
+       extracted blocks in ``signoff run signoff/preamp.toml`` (CI).
+   * - 28
+     - The supply rings were 1.2 um of met1, and M7's 0.70 mA ran along
+       them at about 0.6 mA/um. M6's return shared the mirror's source
+       bus. A capacitance-only extraction shows neither.
+     - minor
+     - met3 straps over the cell's right side carry vdd and vss at under
+       0.5 mA/um for 1 mA, M6's return leaves on its own strap, and the
+       mirror's vss bus is tied to the left bar only.
+     - ``make ota-rc``, recorded in ``doc/records/preamp-ota-rc.md``: the
+       rc extraction moves the amplifier's offset by about +9 uV and its
+       gain by under 0.1 dB.
+   * - 29
+     - The datasheet's offset was the zero-signal error at the rest
+       point, (Vout(0.45 V) - 0.90 V)/G, which carries the gain error.
+       The input offset from a two-point fit differs by about 0.43 mV at
+       tt, and neither was defined.
+     - minor
+     - The datasheet gives both rows, each defined: the rest-point error
+       that the trim nulls and the input offset from the two-point fit.
+     - the datasheet's offset rows, each naming its run.
+   * - 30
+     - Project documents referred to a plan and a stage outside the
+       repository, notes said "now" of states that had been superseded,
+       several review rows said a run existed without naming it, and the
+       project had no licence file.
+     - minor
+     - The documents state what a reader needs, superseded notes are
+       marked, every run is named, and ``LICENSE`` holds the Apache-2.0
+       licence, as the kit's.
+     - reading.
+   * - 31
+     - The top level's netlist cannot both pass lvs and carry estimated
+       wire loads, and without them the benches would simulate no wiring
+       between the blocks. The flat extraction renames inner nets
+       (``xota/tail`` becomes ``xota_tail``).
+     - major
+     - The wire loads leave ``ip/preamp.spice``. ``signoff/preamp.toml``
+       lists the four blocks, each with its layout, and the benches add
+       the wiring's capacitance from the top's extraction
+       (``benches/wiring.spice``, ``make wiring``). The flat extraction is
+       judged in ``signoff/preamp_macro.toml``, whose bench reads the
+       pair's tail as ``xota_tail``. A measure that finds no vector is an
+       ngspice error, and signoff voids the run.
+     - every locked row in ``signoff run signoff/preamp.toml`` (CI);
+       ``signoff run signoff/preamp_macro.toml`` (CI), row
+       macro_function on the flat extraction.
+   * - 32
+     - The divider's strap and links left the simulation with its wire
+       loads, and a capacitance-only extraction has no resistance, so
+       every simulated gain would read slightly high.
+     - minor
+     - ``signoff/preamp_divider.toml`` extracts the divider with
+       resistance and holds Rg's path to the pin, less Rf/9, under
+       0.2 ohm (row divider_strap). The benches' reference resistor is
+       1 ohm plus ``strap_ohm`` from ``benches/wiring.spice``, the sum of
+       that figure and the top level's strap by squares, not credited
+       below zero.
+     - row divider_strap in ``signoff run signoff/preamp_divider.toml``
+       (CI); rows function and function_tt.
+   * - 37
+     - Once the bias and the divider are simulated from their
+       extractions, the two circuit faults patched netlists that nothing
+       simulates, so neither would be caught.
+     - major
+     - Each circuit fault patches the netlist and the layout script alike,
+       a slip drawn as designed so that lvs still matches, and the fault
+       runs ``make gds`` before it simulates.
+     - the faults item of ``signoff run signoff/preamp.toml`` (CI):
+       the start-up fault caught by row startup, the Rg fault by row
+       function.
 
 Departures from the first design
 --------------------------------
@@ -287,3 +415,10 @@ up in ``doc/notes`` with its cause.
    * - trim step 0.19 mV a code, 30 diode units
      - 24 diode units, because gm1 is higher, for a step of 0.19 mV
      - the DAC draws 1.29 uA in place of 1.03
+   * - bias outputs in fractional widths (MO 3.7 times MF, idac from
+       W 1.45 and W 1.81 copies)
+     - MF and MO as 3 and 11 units of 4/16 um, MTD and MT as 2 and 10
+       units, idac from 2 and 5 units of lvt 1.2/6.3 um, so every mirror
+       is an array of equal fingers
+     - iout 1.6 % and itail 1.2 % lower at tt, supply current 0.799 mA
+       against 0.813
