@@ -3,5 +3,5 @@ gds read ../gds/preamp.gds
 load preamp
 select top cell
 port makeall
-lef write preamp.lef
+lef write preamp.lef -pinonly
 quit -noprompt

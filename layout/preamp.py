@@ -198,5 +198,8 @@ x = (bar[0] + bar[2]) / 2
 rect("met1", x - POWER / 2, bar[1], x + POWER / 2, bar[3] + GAP)
 drop((x - POWER / 2, bar[3] + 0.5, x + POWER / 2, bar[3] + GAP), "met1", vss_strap)
 
+# the macro's lower left corner at the origin
+drawing.move(-left, -bottom)
+
 if __name__ == "__main__":
     drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/preamp.gds")

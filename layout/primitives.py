@@ -376,6 +376,15 @@ class Drawing:
             heads.append(rect("met1", x0 + 0.02, inner - sign * 0.025, x1 - 0.02, outer + sign * 0.02))
         return heads[0], heads[1]
 
+    def move(self, dx, dy):
+        """Shift everything drawn so far, for example to put a macro's corner at the origin."""
+        for polygon in self.cell.polygons:
+            polygon.translate(dx, dy)
+        for label in self.cell.labels:
+            label.origin = (label.origin[0] + dx, label.origin[1] + dy)
+        for reference in self.cell.references:
+            reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
+
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         library = gdstk.Library(self.cell.name, unit=1e-6, precision=1e-9)

@@ -120,9 +120,31 @@ The start-up curve shows the output held near 0.40 V while the bias starts, then
 
 ## Layout
 
-![preamp_ota layout, 83.6 x 149.3 um](preamp_ota_layout.png)
+![preamp macro layout, 201.89 x 291.25 um](preamp_layout.png)
 
-The amplifier core (`preamp_ota`, 83.6 x 149.3 um) is drawn by `layout/preamp_ota.py` and is clean in Magic and KLayout DRC and matches its netlist in netgen LVS (`signoff run signoff/preamp_ota.toml`). The input pair is a common-centroid array (rows ABBA over BAAB) with well taps down its centre, the mirror is interdigitated under its cascodes, M6 sits in its own p-tap ring under the Miller capacitor, and the tail and M7 share the pair's n-well. The bias block, the trim DAC and the divider are not drawn yet, so the macro's final outline is not given here.
+The macro is 201.89 x 291.25 um (58,800 um2), with its origin at the lower left corner. Its abstract is `build/lef/preamp.lef` (`make lef`, written by Magic from the GDS, CLASS BLOCK, pins on their port shapes and every other shape as obstruction). The blocks sit as follows: the trim DAC (68.15 x 138.0 um) at the lower left, the amplifier (96.8 x 150.05 um) beside it, the divider (20.94 x 52.2 um, turned a quarter turn) at the amplifier's right and the bias (153.75 x 105.0 um) above the DAC and the amplifier. Metal 1 to 4 carry the wiring and metal 5 carries the supply straps, which run the macro's full width along its bottom (vss) and top (vdd) edges and drop to each block.
+
+| Pin | Layer | Edge | Position (um from the lower left) | Shape (um) |
+|---|---|---|---|---|
+| vss | met5 | bottom | y 0 to 3.0, full width | strap |
+| vdd | met5 | top | y 288.25 to 291.25, full width | strap |
+| inp | met3 | bottom | x 118.45 | 1.0 wide |
+| trim1 | met2 | bottom | x 29.90 | 0.7 wide |
+| trim3 | met2 | bottom | x 35.05 | 0.7 wide |
+| trim0 | met2 | bottom | x 40.20 | 0.7 wide |
+| trim4 | met2 | bottom | x 45.35 | 0.7 wide |
+| trim2 | met2 | bottom | x 50.50 | 0.7 wide |
+| out | met4 | right | y 92.79 to 94.39 | 1.6 tall |
+| ref | met3 | right | y 96.96 to 127.49 | 30.5 tall |
+
+The ref pin is as wide as the strap plate over Rg's ends inside the divider, so the reference path within the macro stays at a few milliohms. The chip's reference should meet it with a wire of the same width.
+
+Every block is clean in Magic's and KLayout's DRC and matches its netlist in netgen's LVS, alone and assembled (`signoff run` on `signoff/preamp_bias.toml`, `preamp_ota.toml`, `preamp_trimdac.toml`, `preamp_divider.toml` and `preamp_macro.toml`). Antenna rules were not run, and density rules were not run on the macro, so the chip's integration checks both. Matching in each block:
+
+- The amplifier's input pair is a common-centroid array (rows ABBA over BAAB) with well taps down its centre, the mirror is interdigitated under its cascodes with a dummy gate each side of its centre tap, M6 sits in its own p-tap ring under the Miller capacitor, and supply straps on met3 carry M7's and M6's currents.
+- The DAC's 24 diode units and 31 sink units are one array of identical 2.5/16 um devices with a full ring of dummies, each bit's centroid and the diode's at the array's centre, and bit 4 against bits 0 to 3 spread alike about it.
+- The divider's six units sit in one row with a dummy at each end, Rf's three series units interleaved with Rg's three parallel units (centroids a third of a pitch apart), and Rg's ends on one plate to the ref pin.
+- The bias's MN1 sits at the centre of MN2's eight units, the lvt PMOS mirror units form one array in one n-well, and every ratio is a count of equal units.
 
 ## Offset trim procedure
 
