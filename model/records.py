@@ -15,8 +15,9 @@ SEEDS = 1000
 SEED = 20261225
 TRIMMED_LIMIT_UV = 600.0
 
-# sigma of the mid-code offset over 20 mismatch seeds, extracted core, trim bench at tt
-RAW_SIGMA_UV = 639.0
+# sigma of the mid-code offset over 20 mismatch seeds, every block extracted, trim bench at tt
+# (row offset_untrimmed of signoff run signoff/preamp.toml)
+RAW_SIGMA_UV = 597.0
 
 COMMAND = "make model-records"
 

@@ -8,36 +8,38 @@ signoff sim benches/crossings.toml BENCH --corner NAME
 
 for the benches loop, noise, closed, transient and startup (both ramps). `make crossings` repeats every one of them in a row. `benches/crossings.toml` includes `signoff/preamp.toml`, so the same benches, cells and limits apply. The kit's fs section raises the NMOS threshold and lowers the PMOS one, and sf does the opposite. Where R and C are not named they are nominal.
 
-## Design as it stands, with the extracted core
+## The drawn macro
 
-`preamp_ota` is simulated from its Magic extraction (capacitance only), and the bias, DAC and divider from their schematics. Noise is the worst of trim codes 0, 16 and 31, and start-up the slower of the 1 us and 1000 us ramps.
+Every block is simulated from its Magic extraction (capacitance only), with the wiring between the blocks added from the top level's extraction (`benches/wiring.spice`). The first three rows are corners of `signoff/preamp.toml` and come from its CI run; the other nine come from `make crossings`. Noise is the worst of trim codes 0, 16 and 31, and start-up the slower of the 1 us and 1000 us ramps.
 
 | Crossing | Conditions | A0 (dB) | PM (deg) | BW (MHz) | Noise 100 kHz | Noise 1 kHz | Gain | Idd (mA) | Start-up (us) |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot_lv | ff, 85 C, 1.62 V, R and C low | 64.30 | 69.1 | 8.23 | 15.89 | 48.6 | 9.8750 | 0.893 | 1.49 |
-| fs_hot | fs, 85 C, 1.62 V | 61.30 | 71.2 | 6.68 | 16.80 | 48.4 | 9.8467 | 0.832 | 1.77 |
-| fs_hot_rhigh | fs, 85 C, 1.62 V, R and C high | 62.14 | 73.1 | 5.32 | 17.52 | 46.9 | 9.8627 | 0.723 | 1.89 |
-| ss_cold_hv | ss, -40 C, 1.98 V, R and C high | 70.63 | 73.7 | 6.57 | 11.75 | 32.8 | 9.9235 | 0.770 | 1.80 |
-| ss_hot_hv | ss, 85 C, 1.98 V, R and C high | 68.57 | 72.6 | 6.14 | 15.83 | 43.5 | 9.9174 | 0.757 | 1.46 |
-| sf_cold | sf, -40 C, 1.62 V | 69.22 | 72.6 | 6.94 | 12.10 | 34.0 | 9.9097 | 0.760 | 2.11 |
-| sf_hot | sf, 85 C, 1.62 V | 67.30 | 71.3 | 6.74 | 15.94 | 44.7 | 9.9023 | 0.759 | 1.78 |
-| fs_cold | fs, -40 C, 1.62 V | 68.53 | 72.0 | 6.91 | 12.85 | 36.7 | 9.9060 | 0.830 | 2.12 |
-| tt_rc_high | tt, 27 C, 1.8 V, R and C high | 68.52 | 73.5 | 5.64 | 14.84 | 40.0 | 9.9150 | 0.707 | 1.74 |
-| tt_rc_low | tt, 27 C, 1.8 V, R and C low | 68.15 | 69.1 | 9.26 | 13.45 | 42.5 | 9.8993 | 0.966 | 1.44 |
-| ss_cold_rc_low | ss, -40 C, 1.62 V, R and C low | 69.94 | 69.9 | 9.65 | 11.40 | 35.7 | 9.9054 | 1.001 | 2.02 |
-| ff_hot_rc_high | ff, 85 C, 1.98 V, R and C high | 66.62 | 73.1 | 5.49 | 16.70 | 44.2 | 9.9061 | 0.677 | 1.35 |
+| ff_hot_lv | ff, 85 C, 1.62 V, R and C low | 64.24 | 69.0 | 8.12 | 15.92 | 48.5 | 9.8803 | 0.885 | 1.99 |
+| fs_hot | fs, 85 C, 1.62 V | 61.27 | 71.2 | 6.51 | 16.91 | 48.1 | 9.8519 | 0.815 | 2.21 |
+| fs_hot_rhigh | fs, 85 C, 1.62 V, R and C high | 62.09 | 73.1 | 5.19 | 17.64 | 46.7 | 9.8669 | 0.708 | 2.33 |
+| ss_cold_hv | ss, -40 C, 1.98 V, R and C high | 70.39 | 73.6 | 6.39 | 11.83 | 32.6 | 9.9272 | 0.750 | 2.11 |
+| ss_hot_hv | ss, 85 C, 1.98 V, R and C high | 68.38 | 72.5 | 5.99 | 15.94 | 43.3 | 9.9209 | 0.741 | 2.03 |
+| sf_cold | sf, -40 C, 1.62 V | 69.11 | 72.5 | 6.86 | 12.09 | 33.9 | 9.9143 | 0.752 | 2.77 |
+| sf_hot | sf, 85 C, 1.62 V | 67.20 | 71.2 | 6.65 | 15.97 | 44.7 | 9.9065 | 0.751 | 2.48 |
+| fs_cold | fs, -40 C, 1.62 V | 68.34 | 72.0 | 6.71 | 12.97 | 36.6 | 9.9103 | 0.809 | 2.70 |
+| tt_rc_high | tt, 27 C, 1.8 V, R and C high | 68.36 | 73.3 | 5.54 | 14.90 | 39.9 | 9.9187 | 0.695 | 2.24 |
+| tt_rc_low | tt, 27 C, 1.8 V, R and C low | 68.02 | 69.0 | 9.07 | 13.51 | 42.3 | 9.9047 | 0.951 | 1.89 |
+| ss_cold_rc_low | ss, -40 C, 1.62 V, R and C low | 69.73 | 69.9 | 9.36 | 11.47 | 35.5 | 9.9106 | 0.976 | 2.70 |
+| ff_hot_rc_high | ff, 85 C, 1.98 V, R and C high | 66.55 | 72.9 | 5.43 | 16.74 | 44.2 | 9.9100 | 0.671 | 1.80 |
 
-Every locked row is met at every crossing. The design margins kept below the rows also hold at the crossings: A0 of at least 60 dB (worst 61.30 at fs_hot), gain over the swing of 9.8 to 10.2, noise at 100 kHz of at most 18 nV/rtHz (worst 17.52 at fs_hot_rhigh), phase margin of at least 60 degrees (worst 69.1) and bandwidth of at least 3.5 MHz (worst 5.32). The supply current is held at tt alone, and the spread here is the datasheet's (0.68 mA at ff_hot_rc_high to 1.00 mA at ss_cold_rc_low).
+Every locked row is met at every crossing. The design margins kept below the rows also hold at the crossings: A0 of at least 60 dB (worst 61.27 at fs_hot), gain over the swing of 9.8 to 10.2, noise at 100 kHz of at most 18 nV/rtHz (worst 17.64 at fs_hot_rhigh), phase margin of at least 60 degrees (worst 69.0) and bandwidth of at least 3.5 MHz (worst 5.19). The supply current is held at tt alone (`make crossings` prints it as missed at tt_rc_low and ss_cold_rc_low, where the row does not apply), and the spread here is the datasheet's (0.67 mA at ff_hot_rc_high to 0.98 mA at ss_cold_rc_low).
 
-For comparison, the same run at the five locked corners:
+For comparison, the CI run at the five locked corners:
 
 | Corner | A0 (dB) | PM (deg) | BW (MHz) | Noise 100 kHz | Noise 1 kHz | Gain | Idd (mA) | Start-up (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 68.38 | 71.5 | 7.11 | 14.20 | 41.0 | 9.9086 | 0.813 | 1.59 |
-| ss_cold | 70.05 | 74.0 | 5.88 | 12.56 | 33.9 | 9.9202 | 0.733 | 2.39 |
-| ss_hot | 67.70 | 72.8 | 5.67 | 16.56 | 44.5 | 9.9117 | 0.729 | 1.94 |
-| ff_cold | 69.33 | 69.9 | 9.55 | 11.34 | 35.2 | 9.9030 | 0.930 | 1.35 |
-| ff_hot | 65.88 | 68.7 | 8.97 | 15.14 | 47.2 | 9.8885 | 0.926 | 1.13 |
+| tt | 68.24 | 71.4 | 6.97 | 14.26 | 40.9 | 9.9130 | 0.799 | 2.06 |
+| ss_cold | 69.79 | 73.9 | 5.71 | 12.64 | 33.8 | 9.9237 | 0.714 | 3.12 |
+| ss_hot | 67.52 | 72.8 | 5.53 | 16.67 | 44.3 | 9.9150 | 0.712 | 2.71 |
+| ff_cold | 69.24 | 69.7 | 9.44 | 11.37 | 35.2 | 9.9088 | 0.922 | 1.59 |
+| ff_hot | 65.82 | 68.6 | 8.85 | 15.17 | 47.2 | 9.8939 | 0.919 | 1.47 |
+
+Against the same runs with only the amplifier drawn and the other blocks from their schematics, the drawn macro reads about 0.1 dB less open-loop gain, 0.1 to 0.2 nV/rtHz more noise and 1 to 3 % less supply current (the bias's outputs restated in whole units), and its start-up is up to 0.9 us slower at ss_cold with the bias's extracted capacitance.
 
 ## First cut, schematic
 
