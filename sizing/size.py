@@ -142,76 +142,76 @@ def second_pole(m6, cc, load):
     return m6.gm * cc / (c1 * load + cc * (c1 + load)) / (2 * math.pi)
 
 
-def preamp_ota(tables, plan=OTA):
-    half = plan["tail"] / 2
-    mirror_current = half - plan["dac_per_node"]
-    divider_rest = (plan["rest"] - plan["ref"]) / plan["divider"]
-    m6_current = plan["m7"] - divider_rest
+def preamp_ota(tables, targets=OTA):
+    half = targets["tail"] / 2
+    mirror_current = half - targets["dac_per_node"]
+    divider_rest = (targets["rest"] - targets["ref"]) / targets["divider"]
+    m6_current = targets["m7"] - divider_rest
     entries = []
 
     # First stage
-    pair_width = plan["pair_area"] / plan["pair_length"]
-    m1 = by_width(tables, "M1/M2", "pfet_01v8_lvt", "pfet_01v8_lvt_nwell", plan["pair_length"],
+    pair_width = targets["pair_area"] / targets["pair_length"]
+    m1 = by_width(tables, "M1/M2", "pfet_01v8_lvt", "pfet_01v8_lvt_nwell", targets["pair_length"],
                   half, pair_width, "area for offset and flicker, n-well on vdd; gm/ID follows")
-    m3 = by_width(tables, "M3/M4", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["mirror_length"],
-                  mirror_current, plan["mirror_width"],
+    m3 = by_width(tables, "M3/M4", "nfet_01v8_lvt", "nfet_01v8_lvt", targets["mirror_length"],
+                  mirror_current, targets["mirror_width"],
                   "wide so that Vgs3 drifts with Vgs6; L for flicker and matching")
-    m3c = by_width(tables, "M3C/M4C", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["cascode_length"],
-                   mirror_current, plan["cascode_width"],
+    m3c = by_width(tables, "M3C/M4C", "nfet_01v8_lvt", "nfet_01v8_lvt", targets["cascode_length"],
+                   mirror_current, targets["cascode_width"],
                    "cascode, short for a small load at the mirror drains")
     entries += [m1, m3, m3c]
 
     # Cascode bias
-    m10 = by_width(tables, "M10", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["cascode_length"],
-                   plan["bias"], plan["cascode_bias_width"],
+    m10 = by_width(tables, "M10", "nfet_01v8_lvt", "nfet_01v8_lvt", targets["cascode_length"],
+                   targets["bias"], targets["cascode_bias_width"],
                    "diode for vbc at 0.57 of the cascode density, Vgs 35 mV lower")
-    m11 = by_width(tables, "M11", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["drain_set_length"],
-                   plan["bias"], plan["drain_set_width"],
+    m11 = by_width(tables, "M11", "nfet_01v8_lvt", "nfet_01v8_lvt", targets["drain_set_length"],
+                   targets["bias"], targets["drain_set_width"],
                    "triode below M10 for about 0.2 V on the mirror drains; row assumes saturation")
     entries += [m10, m11]
 
     # Second stage
-    m6 = by_width(tables, "M6", "nfet_01v8_lvt", "nfet_01v8_lvt", plan["m6_length"], m6_current,
-                  plan["m6_width"], "gm into the 2 kohm divider, short for a small C1")
+    m6 = by_width(tables, "M6", "nfet_01v8_lvt", "nfet_01v8_lvt", targets["m6_length"], m6_current,
+                  targets["m6_width"], "gm into the 2 kohm divider, short for a small C1")
     entries.append(m6)
 
     # Current sources
-    m8 = by_gm_id(tables, "M8", "pfet_01v8", "pfet_01v8", plan["tail_length"], plan["bias"],
-                  plan["tail_gm_id"], "tail diode at high gm/ID, low Vdsat for M5")
-    units = plan["tail"] / plan["bias"]
-    m5 = by_ratio(tables, "M5", m8, units, plan["tail"], f"{units:.0f} units of M8")
-    m12 = by_ratio(tables, "M12", m8, 1, plan["bias"], "one unit of M8 into M10")
-    m7_unit = by_gm_id(tables, "M7/70", "pfet_01v8", "pfet_01v8", plan["out_length"], plan["bias"],
-                       plan["out_gm_id"], "")
-    m7 = by_ratio(tables, "M7", m7_unit, plan["m7"] / plan["bias"], plan["m7"],
+    m8 = by_gm_id(tables, "M8", "pfet_01v8", "pfet_01v8", targets["tail_length"], targets["bias"],
+                  targets["tail_gm_id"], "tail diode at high gm/ID, low Vdsat for M5")
+    units = targets["tail"] / targets["bias"]
+    m5 = by_ratio(tables, "M5", m8, units, targets["tail"], f"{units:.0f} units of M8")
+    m12 = by_ratio(tables, "M12", m8, 1, targets["bias"], "one unit of M8 into M10")
+    m7_unit = by_gm_id(tables, "M7/70", "pfet_01v8", "pfet_01v8", targets["out_length"], targets["bias"],
+                       targets["out_gm_id"], "")
+    m7 = by_ratio(tables, "M7", m7_unit, targets["m7"] / targets["bias"], targets["m7"],
                   "70 units at gm/ID 13, Vdsat under 0.22 V; loses under 5% from 0.90 to 0.22 V")
-    m9 = by_ratio(tables, "M9", m7_unit, 1 / plan["m9_excess"], plan["bias"],
+    m9 = by_ratio(tables, "M9", m7_unit, 1 / targets["m9_excess"], targets["bias"],
                   "unit width less the 4% that its higher Vsd adds")
     entries += [m8, m5, m12, m9, m7]
 
     # Small-signal estimates at rest
     cascode_gain = m3c.gm / m3c.gds
     gain1 = m1.gm / (m1.gds + m3.gds / cascode_gain)
-    load = 1 / (1 / plan["divider"] + m6.gds + m7.gds)
+    load = 1 / (1 / targets["divider"] + m6.gds + m7.gds)
     gain2 = m6.gm * load
 
     # Compensation
     # Cc is set on benches/ota_loop.sp (5.26 MHz at 22 um, tt), as the formula reads 14% high.
     c1 = m6.cgg
-    cc = plan["mim_density"] * (plan["cc_side"] + plan["mim_edge"]) ** 2
-    crossover = plan["beta"] * m1.gm * gain2 / (2 * math.pi * ((1 + gain2) * cc + c1))
+    cc = targets["mim_density"] * (targets["cc_side"] + targets["mim_edge"]) ** 2
+    crossover = targets["beta"] * m1.gm * gain2 / (2 * math.pi * ((1 + gain2) * cc + c1))
     entries.append(Figure("Cc", cc * 1e12, "pF", "square cap_mim_m3_1 at 2 fF/um2"))
-    entries.append(Figure("Cc W=L", plan["cc_side"], "um",
+    entries.append(Figure("Cc W=L", targets["cc_side"], "um",
                           "drawn for a crossover near 5 MHz at beta 0.1"))
     entries.append(Figure("fc", crossover / 1e6, "MHz",
                           "beta gm1 A2 / (2 pi ((1 + A2) Cc + C1)), 14% over the bench"))
 
-    p2 = second_pole(m6, cc, plan["load"])
-    m6_top = by_width(tables, "M6", m6.model, m6.table, m6.length, plan["m6_top"], m6.width, "")
-    p2_top = second_pole(m6_top, cc, plan["load"])
+    p2 = second_pole(m6, cc, targets["load"])
+    m6_top = by_width(tables, "M6", m6.model, m6.table, m6.length, targets["m6_top"], m6.width, "")
+    p2_top = second_pole(m6_top, cc, targets["load"])
     mirror_pole = m3.gm / (2 * math.pi * 2 * m3.cgg)
-    offset_pair = math.sqrt(2) * plan["avt_pair"] / math.sqrt(m1.area)
-    offset_mirror = math.sqrt(2) * plan["avt_mirror"] / math.sqrt(m3.area) * m3.gm / m1.gm
+    offset_pair = math.sqrt(2) * targets["avt_pair"] / math.sqrt(m1.area)
+    offset_mirror = math.sqrt(2) * targets["avt_mirror"] / math.sqrt(m3.area) * m3.gm / m1.gm
     entries += [
         Figure("gm1", m1.gm * 1e3, "mS", "pair transconductance"),
         Figure("gm3/gm1", m3.gm / m1.gm, "", "mirror noise and offset weight"),

@@ -90,14 +90,16 @@ The macro contains no synthesised logic, because the trim code arrives on static
 
 ## Ports
 
-| Pin | Direction | Range | Notes |
-|---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | |
-| vss | ground | 0 V | one substrate ground |
-| inp | input | 0.40 to 0.50 V | bridge output through about 1 kohm |
-| ref | input | 0.40 V | source of at most 1 ohm, sinks 0 to 0.61 mA |
-| out | output | 0.40 to 1.40 V | drives 5 pF and the divider |
-| trim0 to trim4 | input | 0 or vdd | static offset code, trim4 is the MSB; a higher code raises the output |
+| Pin | Direction | Range | Layer and place on the macro's edge | Notes |
+|---|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | met5 strap along the top edge, 3 um | |
+| vss | ground | 0 V | met5 strap along the bottom edge, 3 um | one substrate ground |
+| inp | input | 0.40 to 0.50 V | met3, bottom edge, x 118.45 | bridge output through about 1 kohm |
+| ref | input | 0.40 V | met3, right edge, y 96.96 to 127.49 | source of at most 1 ohm, sinks 0 to 0.61 mA |
+| out | output | 0.40 to 1.40 V | met4, right edge, y 92.79 to 94.39 | drives 5 pF and the divider |
+| trim0 to trim4 | input | 0 or vdd | met2, bottom edge, x 40.20, 29.90, 50.50, 35.05, 45.35 | static offset code, trim4 is the MSB; a higher code raises the output |
+
+Places are in um from the macro's lower left corner, which is the GDS origin. The LEF (`make lef`) gives the same shapes.
 
 ## Repository
 

@@ -8,17 +8,18 @@ The bridge arrives at a 0.45 V common mode. The divider returns to a 0.40 V refe
 
 ### Features
 
-- Input noise 14.2 nV/rtHz at 100 kHz and 41 nV/rtHz at 1 kHz (typical), at most 17.5 nV/rtHz at 100 kHz over every corner and crossing run
-- Gain of 10 set by a matched res_high_po divider, 9.85 to 9.92 over the full output swing
-- Phase margin of 68.7 degrees or more with 5 pF, closed-loop bandwidth of 5.3 MHz or more
-- Offset trimmed to within 95 uV from a 639 uV (one sigma) spread, 191 uV a code, by a 5-bit DAC set by pins
-- Trimmed offset drift of at most 1.5 uV/C over 20 mismatch seeds
-- 0.81 mA from 1.8 V (typical), self-biased reference with start-up, settled 2.4 us after the supply ramp at worst
+- Input noise 14.3 nV/rtHz at 100 kHz and 41 nV/rtHz at 1 kHz (typical), at most 17.7 nV/rtHz at 100 kHz over every corner and crossing run
+- Gain of 10 set by a matched res_high_po divider, 9.85 to 9.93 over the full output swing
+- Phase margin of 68.6 degrees or more with 5 pF, closed-loop bandwidth of 5.2 MHz or more
+- Offset trimmed to within 99 uV from a 597 uV (one sigma) spread, 195 uV a code, by a 5-bit DAC set by pins
+- Trimmed offset drift of at most 1.3 uV/C over 20 mismatch seeds
+- 0.80 mA from 1.8 V (typical), self-biased reference with start-up, settled 3.1 us after the supply ramp at worst
 - Supply 1.62 to 1.98 V, -40 to 85 C
+- Hard macro of 201.89 x 291.25 um with a LEF abstract, every block drawn and extracted
 
 ## How the figures were made
 
-Every figure below names its source. Unless it says "model", it comes from ngspice on the whole macro with `preamp_ota` simulated from its Magic extraction (capacitance only) and the bias, DAC and divider from their schematics, with junction areas and estimated wire loads. This is written "extracted" in the tables. The bench feeds the input through 1 kohm with 20 ns edges and the reference through 1 ohm, and loads the output with 5 pF. Noise excludes the source resistor.
+Every figure below names its source. Unless it says "model", it comes from ngspice on the whole macro with every block simulated from its Magic extraction (capacitance only) and the wiring between the blocks added as the top level's extraction gives it (`benches/wiring.spice`). This is written "extracted" in the tables. The bench feeds the input through 1 kohm with 20 ns edges and the reference through 1 ohm, and loads the output with 5 pF. Noise excludes the source resistor.
 
 | Key | Run | Conditions |
 |---|---|---|
@@ -29,6 +30,7 @@ Every figure below names its source. Unless it says "model", it comes from ngspi
 | M | `make model-records`, recorded in `doc/records/model-*.md`, and the `model` bench in CI | the eight corners of CI, model |
 | R | `make ref-sweep` | tt, reference path of 0, 1, 2 and 5 ohm |
 | T | `make offset-temperature` | tt, no mismatch, -40, 27 and 85 C |
+| G | `signoff sim signoff/preamp.toml transient --corner tt --at temp=-40,27,85` | tt, no mismatch, -40, 27 and 85 C |
 
 The corners pair process with supply and temperature: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with R and C high at ss and low at ff. The crossings add the skewed processes, the other supply at each process and the passives skewed against the transistors. Min and max below are taken over all the conditions of the runs named, and typ is tt.
 
@@ -66,47 +68,44 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Input noise density | 100 kHz, worst of codes 0, 16, 31 | 11.34 | 14.20 | 17.52 | nV/rtHz | CI, X, extracted |
-| Input noise density | 1 kHz, worst of codes 0, 16, 31 | 32.8 | 41.0 | 48.6 | nV/rtHz | CI, X, extracted |
-| Input noise, integrated | 10 Hz to 1 MHz, code 16 | 11.38 | 14.26 | 17.58 | uV rms | M, model |
-| Open-loop DC gain | divider as load | 61.3 | 68.4 | 70.6 | dB | CI, X, extracted |
-| Loop phase margin | gain 10, 5 pF | 68.7 | 71.5 | 74.0 | deg | CI, X, extracted |
-| Loop crossover | gain 10, 5 pF | | 4.8 | | MHz | P, extracted |
-| Closed-loop bandwidth | -3 dB, 5 pF, from 1 kohm | 5.32 | 7.11 | 9.65 | MHz | CI, X, extracted |
-| Closed-loop gain | end points of the full swing, 0.40 to 1.40 V out | 9.847 | 9.909 | 9.924 | V/V | CI, X, extracted |
-| Gain error | against 10 | -1.53 | -0.91 | -0.76 | % | CI, X, extracted |
-| Gain error of the amplifier | against the divider's own ratio, end points | 0.35 | 0.42 | 1.06 | % | M, model |
-| Gain nonlinearity | largest departure from the end-point line, input-referred | -43 | -33 | +140 | uV | M, model |
-| Output at rest | inp at 0.45 V | | 0.899 | | V | P, extracted |
-| Offset before trim, systematic | code 16, no mismatch | | -109 | | uV | P, extracted |
-| Offset before trim, spread | code 16, one sigma, 20 seeds at tt | | 639 | | uV | CI, extracted |
-| Offset after trim | magnitude, 20 seeds at tt | | | 95 | uV | CI, extracted |
-| Offset after trim | magnitude, 1000 seeds at each corner, ideal DAC | | 95 | 105 | uV | M, model |
-| Trim step | one code | 185 | 191 | 210 | uV | M, model |
-| Trim range | code 0 to code 31, no mismatch | | -3.16 to +2.75 | | mV | P, extracted |
-| Offset drift after trim | -40 to 85 C, 20 seeds at tt | | | 1.48 | uV/C | CI, extracted |
-| Offset drift, no mismatch | -40 to 27 C and 27 to 85 C | | 0.73, 0.89 | | uV/C | T, extracted |
-| Supply current | at rest, divider included | 0.677 | 0.813 | 1.001 | mA | CI, X, extracted |
-| Supply rejection | 100 Hz, referred to the input | 87.6 | 95.7 | 101.3 | dB | C, extracted |
-| Supply rejection | 10 kHz | 80.5 | 81.2 | 81.9 | dB | C, extracted |
-| Supply rejection | 1 MHz | 40.3 | 41.0 | 41.6 | dB | C, extracted |
-| Start-up | end of the supply ramp to out within 20 mV of 0.90 V, slower of a 1 us and a 1000 us ramp | 1.13 | 1.59 | 2.39 | us | CI, X, extracted |
-| Settling, small step | input +10 mV, out within 1 mV | 100 | 100 | 150 | ns | C, extracted |
-| Settling, full swing up | out 0.40 to 1.40 V, within 1 mV | 252 | 320 | 412 | ns | C, extracted |
-| Settling, full swing down | out 1.40 to 0.40 V, within 1 mV | 200 | 254 | 310 | ns | C, extracted |
-| Output slope, full swing | 20 % to 80 %, rising and falling | 12.3 | 15.7, 18.8 | 24.1 | V/us | C, extracted |
+| Input noise density | 100 kHz, worst of codes 0, 16, 31 | 11.37 | 14.26 | 17.64 | nV/rtHz | CI, X, extracted |
+| Input noise density | 1 kHz, worst of codes 0, 16, 31 | 32.6 | 40.9 | 48.5 | nV/rtHz | CI, X, extracted |
+| Input noise, integrated | 10 Hz to 1 MHz, code 16 | 11.40 | 14.31 | 17.67 | uV rms | M, model |
+| Open-loop DC gain | divider as load | 61.3 | 68.2 | 70.4 | dB | CI, X, extracted |
+| Loop phase margin | gain 10, 5 pF | 68.6 | 71.4 | 73.9 | deg | CI, X, extracted |
+| Loop crossover | gain 10, 5 pF | 3.58 | 4.70 | 6.18 | MHz | CI, X, extracted |
+| Closed-loop bandwidth | -3 dB, 5 pF, from 1 kohm | 5.19 | 6.97 | 9.44 | MHz | CI, X, extracted |
+| Closed-loop gain | end points of the full swing, 0.40 to 1.40 V out | 9.852 | 9.913 | 9.927 | V/V | CI, X, extracted |
+| Gain error | against 10 | -1.48 | -0.87 | -0.73 | % | CI, X, extracted |
+| Gain error of the amplifier | against the divider's own ratio, end points | 0.35 | 0.41 | 0.97 | % | M, model |
+| Gain nonlinearity | largest departure from the end-point line, input-referred | -56 | -38 | +60 | uV | M, model |
+| Gain drift | tt, -40 to 85 C, end points | | -8.8 | | ppm/C | G, extracted |
+| Output at rest | inp at 0.45 V | | 0.899 | | V | CI, extracted |
+| Zero-signal error at the rest point | (Vout(0.45 V) - 0.90 V)/G, code 16, no mismatch | -218 | -84 | +14 | uV | CI, extracted |
+| Input offset, two-point fit | (Vout(0.40 V) - 0.40 V)/G, G from the 0.40 and 0.50 V points, code 16, no mismatch | +301 | +322 | +788 | uV | CI, extracted |
+| Offset before trim, spread | code 16, one sigma, 20 seeds at tt | | 597 | | uV | CI, extracted |
+| Offset after trim | zero-signal error at the rest point, magnitude, 20 seeds at tt | | | 99 | uV | CI, extracted |
+| Offset after trim | magnitude, 1000 seeds at each corner, ideal DAC | | 97 | 110 | uV | M, model |
+| Trim step | one code | 186 | 195 | 220 | uV | M, model |
+| Trim range | code 0 to code 31, no mismatch | | -3.21 to +2.84 | | mV | P, extracted |
+| Offset drift after trim | -40 to 85 C, 20 seeds at tt | | | 1.26 | uV/C | CI, extracted |
+| Offset drift, no mismatch | -40 to 27 C and 27 to 85 C | | DRIFT_NOMISMATCH | | uV/C | T, extracted |
+| Supply current | at rest, divider included | 0.671 | 0.799 | 0.976 | mA | CI, X, extracted |
+PSRR_SETTLING_ROWS
+| Start-up | end of the supply ramp to out within 20 mV of 0.90 V, slower of a 1 us and a 1000 us ramp | 1.47 | 2.06 | 3.12 | us | CI, X, extracted |
 
 Notes on the table:
 
-- The noise rows of CI and X take the worst of codes 0, 16 and 31. At code 16 alone the tt figures are 13.87 and 40.6 nV/rtHz (P), which the model's 13.93 and 40.80 nV/rtHz match within 0.5 % and 0.6 %.
-- The supply current follows 1/R of the kit's res_high_po, because the bias sets its currents across a resistor and the divider draws (Vout - 0.40 V)/2 kohm. Budget 1.0 mA for the macro: tt transistors with R low draw 0.966 mA, ss at -40 C and 1.62 V with R low draw 1.001 mA, and ff at 85 C and 1.98 V with R high draw 0.677 mA (X).
-- Of the -0.91 % gain error at tt, about -0.5 % is the divider with the 1 ohm reference path, and -0.42 % is the amplifier's finite loop gain (M).
+- The two offset rows measure different things. The zero-signal error is the output's distance from 0.90 V with the input at its rest level, referred to the input; it is what the production trim nulls, and it is the figure of the offset rows in CI. The two-point input offset is the input error at the reference level, from the line through the outputs at 0.40 and 0.50 V. At tt they are 0.41 mV apart, nearly all of it the gain error seen from the rest point, 0.05 V x (10 - G)/G = 0.44 mV. At the fs corners the amplifier's lower gain near the bottom of the swing widens the gap.
+- The noise rows of CI and X take the worst of codes 0, 16 and 31. At code 16 alone the tt figures are 13.92 and 40.45 nV/rtHz (M, whole macro), which the model's 13.99 and 40.69 nV/rtHz match within 0.5 % and 0.6 %.
+- The supply current follows 1/R of the kit's res_high_po, because the bias sets its currents across a resistor and the divider draws (Vout - 0.40 V)/2 kohm. Budget 1.0 mA for the macro: tt transistors with R low draw 0.951 mA, ss at -40 C and 1.62 V with R low draw 0.976 mA, and ff at 85 C and 1.98 V with R high draw 0.671 mA (X).
+- Of the -0.87 % gain error at tt, about -0.45 % is the divider with the 1 ohm reference path, and -0.41 % is the amplifier's finite loop gain (M).
+- The gain drift comes from the amplifier's loop gain, which falls as it warms (9.9179 at -40 C, 9.9130 at 27 C and 9.9070 at 85 C); the divider's ratio does not move, since its units match.
 - The trim step row gives the range over the eight corners. The production trim runs at tt.
-- The output slope of a full-swing step is close to ten times the small step's (8.7 at tt), so a full-swing step settles almost linearly, with little slewing into 5 pF.
 
 ## Typical curves
 
-All curves are at tt, trim code 16, from `make plots`, with `preamp_ota` extracted. Each picture names its run and was drawn by `doc/plots/plot.py`.
+All curves are at tt, trim code 16, from `make plots`, with every block extracted and the wiring between them added. Each picture names its run and was drawn by `doc/plots/plot.py`.
 
 | | |
 |---|---|
@@ -116,7 +115,7 @@ All curves are at tt, trim code 16, from `make plots`, with `preamp_ota` extract
 
 ![step response into 5 pF](plots/step.png)
 
-The start-up curve shows the output held near 0.40 V while the bias starts, then one overshoot to about 1.13 V before it settles at 0.90 V. The ADC must not sample before the start-up time in the table has passed.
+The start-up curve shows the output held near 0.40 V while the bias starts, then one overshoot to about 1.0 V before it settles at 0.90 V. The ADC must not sample before the start-up time in the table has passed.
 
 ## Layout
 
@@ -155,13 +154,13 @@ The trim runs on the tester at 27 C and 1.8 V with the bridge replaced by a 0.45
 3. Fit a straight line to offset against code by least squares. The fit is refused unless its slope lies between 127 and 285 uV a code (a swapped polarity or a broken DAC) and the step from code 15 to 16 is within a factor of 1.5 of the slope (the major carry).
 4. Program the code nearest the zero of the line, held to 0 to 31, and measure the offset again at that code.
 
-`python3 -m trim.procedure RECORDS` applies steps 3 and 4 to a file of `code offset_uv` lines and refuses garbled, repeated or missing codes. With an ideal DAC the residual is at most half a step, 95 uV at tt. Code 16 is the middle of the line, so the DAC corrects raw offsets from -15 to +16 steps, about -2.9 to +3.1 mV at tt. With the systematic -109 uV and a sigma of 639 uV that is 4.3 sigma below the mean and 4.9 sigma above it.
+`python3 -m trim.procedure RECORDS` applies steps 3 and 4 to a file of `code offset_uv` lines and refuses garbled, repeated or missing codes. With an ideal DAC the residual is at most half a step, 98 uV at tt. Code 16 is the middle of the line, so the DAC corrects raw offsets from -15 to +16 steps, about -2.9 to +3.1 mV at tt. With the systematic -84 uV and a sigma of 597 uV that is 4.8 sigma below the mean and 5.4 sigma above it.
 
 ## Application notes
 
 ### Reference impedance
 
-The gain is 1 + Rf/(Rg + Rref) with Rf = 1800 ohm and Rg = 200 ohm, so every ohm between Rg and the 0.40 V source costs about 0.44 % of gain. A run at tt (R) gave 9.953, 9.909, 9.865 and 9.736 with 0, 1, 2 and 5 ohm in the reference path. The macro's own strap is under 0.2 ohm. The reference source must stay under 1 ohm up to the closed-loop bandwidth and sink the divider's current, (Vout - 0.40 V)/(Rf + Rg), which reaches 0.61 mA at the top of the swing with R low. The gain's tolerance is set mainly here, so a tester that reads gain should do so with the chip's own reference in place.
+The gain is 1 + Rf/(Rg + Rref) with Rf = 1800 ohm and Rg = 200 ohm, so every ohm between Rg and the 0.40 V source costs about 0.44 % of gain. A run at tt (R) gave 9.957, 9.913, 9.869 and 9.740 with 0, 1, 2 and 5 ohm in the reference path. Inside the macro, Rg's ends join on one plate that runs to the ref pin at its full width: the divider's rc extraction puts Rg's path 0.022 ohm below Rf/9 (row divider_strap of `signoff/preamp_divider.toml`), and the top level's strap adds 0.009 ohm by squares, so the benches carry no more than the port's 1 ohm. The reference source must stay under 1 ohm up to the closed-loop bandwidth and sink the divider's current, (Vout - 0.40 V)/(Rf + Rg), which reaches 0.61 mA at the top of the swing with R low. The gain's tolerance is set mainly here, so a tester that reads gain should do so with the chip's own reference in place.
 
 ### Driving the ADC's sampling capacitor
 
