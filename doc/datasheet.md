@@ -89,9 +89,15 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Trim step | one code | 186 | 195 | 220 | uV | M, model |
 | Trim range | code 0 to code 31, no mismatch | | -3.21 to +2.84 | | mV | P, extracted |
 | Offset drift after trim | -40 to 85 C, 20 seeds at tt | | | 1.26 | uV/C | CI, extracted |
-| Offset drift, no mismatch | -40 to 27 C and 27 to 85 C | | DRIFT_NOMISMATCH | | uV/C | T, extracted |
+| Offset drift, no mismatch | -40 to 27 C and 27 to 85 C, magnitude | | 0.72, 0.89 | | uV/C | T, extracted |
 | Supply current | at rest, divider included | 0.671 | 0.799 | 0.976 | mA | CI, X, extracted |
-PSRR_SETTLING_ROWS
+| Supply rejection | 100 Hz, referred to the input | 89.8 | 96.2 | 101.4 | dB | C, extracted |
+| Supply rejection | 10 kHz | 80.5 | 81.2 | 81.8 | dB | C, extracted |
+| Supply rejection | 1 MHz | 39.9 | 40.6 | 41.2 | dB | C, extracted |
+| Settling, small step | input +10 mV, out within 1 mV | 100 | 100 | 154 | ns | C, extracted |
+| Settling, full swing up | out 0.40 to 1.40 V, within 1 mV | 256 | 328 | 426 | ns | C, extracted |
+| Settling, full swing down | out 1.40 to 0.40 V, within 1 mV | 202 | 260 | 318 | ns | C, extracted |
+| Output slope, full swing | 20 % to 80 %, rising and falling | 11.9 | 15.3, 18.4 | 23.8 | V/us | C, extracted |
 | Start-up | end of the supply ramp to out within 20 mV of 0.90 V, slower of a 1 us and a 1000 us ramp | 1.47 | 2.06 | 3.12 | us | CI, X, extracted |
 
 Notes on the table:
@@ -164,7 +170,7 @@ The gain is 1 + Rf/(Rg + Rref) with Rf = 1800 ohm and Rg = 200 ohm, so every ohm
 
 ### Driving the ADC's sampling capacitor
 
-The output is compensated for 5 pF and every loop figure above is taken with it. A full-swing step settles to 1 mV in 412 ns at the slowest corner, and a 100 mV step in 150 ns (C). The SAR's sampling switch and its charge kick were not simulated. A kick that moves the output by less than 100 mV should recover like the small step, so an acquisition time of 200 ns leaves margin at every corner for a signal that moves slowly, and 450 ns covers a full-scale change between samples. A series resistor between out and the sampling capacitor is not needed for stability and would add to the settling time.
+The output is compensated for 5 pF and every loop figure above is taken with it. A full-swing step settles to 1 mV in 426 ns at the slowest corner, and a 100 mV step in 154 ns (C). The SAR's sampling switch and its charge kick were not simulated. A kick that moves the output by less than 100 mV should recover like the small step, so an acquisition time of 200 ns leaves margin at every corner for a signal that moves slowly, and 450 ns covers a full-scale change between samples. A series resistor between out and the sampling capacitor is not needed for stability and would add to the settling time.
 
 ### Noise with the bridge
 

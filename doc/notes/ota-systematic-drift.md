@@ -23,4 +23,4 @@ The mirror carries a PTAT current while M6 carries the flat current less the div
 
 ## Fix
 
-The mirror is 56/4 um a side (gm/ID about 12.5 against M6's 14.8) with a 70 uA tail. `make offset-temperature` (schematic, tt, no mismatch) now reads -60.5, -109.5 and -161.2 uV at -40, 27 and 85 C at code 16, which is 0.73 and 0.89 uV/C over the two halves. The trimmed drift over the 20 seeds is 1.48 uV/C at worst (`signoff run`, extracted core).
+The mirror is 56/4 um a side (gm/ID about 12.5 against M6's 14.8) with a 70 uA tail. With every block drawn and extracted, `make offset-temperature` (tt, no mismatch) reads -36.4, -84.3 and -136.1 uV at -40, 27 and 85 C at code 16, which is 0.72 and 0.89 uV/C over the two halves. The trimmed drift over the 20 seeds is 1.26 uV/C at worst (`signoff run signoff/preamp.toml`, extracted).

@@ -9,8 +9,8 @@ signoff sim benches/curves.toml curve_psrr --corner NAME -j 1 --out build/curves
 ```
 
 The figures come from transistor-level simulation of the whole macro at trim code 16 without
-mismatch, with `preamp_ota` from its Magic extraction (capacitance only) and the bias, trim DAC
-and divider from their schematics.
+mismatch, with every block from its Magic extraction (capacitance only) and the wiring between
+the blocks from the top level's extraction (`benches/wiring.spice`).
 
 ## Step response
 
@@ -23,14 +23,14 @@ bands are nearly the same. The 1 ns ceiling on the time step limits the resoluti
 
 | Corner | Condition | Small, 1 mV (ns) | Small, 1 % (ns) | Up, 1 mV (ns) | Up, 1 % (ns) | Down, 1 mV (ns) | Down, 1 % (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.80 V, 27 C | 100 | 100 | 320 | 208 | 254 | 98 |
-| ss_cold | ss, 1.62 V, -40 C, RC high | 120 | 120 | 342 | 216 | 264 | 118 |
-| ss_hot | ss, 1.62 V, 85 C, RC high | 124 | 124 | 398 | 250 | 306 | 122 |
-| ff_cold | ff, 1.98 V, -40 C, RC low | 124 | 126 | 252 | 172 | 200 | 104 |
-| ff_hot | ff, 1.98 V, 85 C, RC low | 140 | 140 | 298 | 194 | 236 | 118 |
-| ff_hot_lv | ff, 1.62 V, 85 C, RC low | 150 | 150 | 336 | 238 | 250 | 126 |
-| fs_hot | fs, 1.62 V, 85 C | 106 | 106 | 356 | 232 | 272 | 104 |
-| fs_hot_rhigh | fs, 1.62 V, 85 C, RC high | 132 | 132 | 412 | 258 | 310 | 132 |
+| tt | tt, 1.80 V, 27 C | 100 | 100 | 328 | 218 | 260 | 98 |
+| ss_cold | ss, 1.62 V, -40 C, RC high | 122 | 122 | 356 | 232 | 270 | 120 |
+| ss_hot | ss, 1.62 V, 85 C, RC high | 126 | 126 | 412 | 266 | 314 | 124 |
+| ff_cold | ff, 1.98 V, -40 C, RC low | 128 | 128 | 256 | 178 | 202 | 108 |
+| ff_hot | ff, 1.98 V, 85 C, RC low | 144 | 144 | 304 | 200 | 240 | 122 |
+| ff_hot_lv | ff, 1.62 V, 85 C, RC low | 154 | 154 | 344 | 246 | 252 | 130 |
+| fs_hot | fs, 1.62 V, 85 C | 108 | 108 | 368 | 244 | 278 | 106 |
+| fs_hot_rhigh | fs, 1.62 V, 85 C, RC high | 134 | 136 | 426 | 272 | 318 | 134 |
 
 Slew is the mean slope of the output between 20 % and 80 % of each step. The small step
 rises at the amplifier's linear rate, so a full-swing slope near ten times the small one
@@ -38,14 +38,14 @@ means the output is still settling linearly rather than slewing.
 
 | Corner | Small (V/us) | Up (V/us) | Down (V/us) |
 |---|---|---|---|
-| tt | 1.8 | 15.7 | 18.8 |
-| ss_cold | 1.5 | 13.0 | 15.5 |
-| ss_hot | 1.5 | 13.0 | 15.4 |
-| ff_cold | 2.3 | 19.6 | 24.1 |
-| ff_hot | 2.2 | 19.0 | 23.3 |
-| ff_hot_lv | 2.0 | 17.4 | 21.9 |
-| fs_hot | 1.7 | 15.1 | 17.8 |
-| fs_hot_rhigh | 1.4 | 12.3 | 14.4 |
+| tt | 1.8 | 15.3 | 18.4 |
+| ss_cold | 1.5 | 12.6 | 15.1 |
+| ss_hot | 1.4 | 12.6 | 15.1 |
+| ff_cold | 2.3 | 19.2 | 23.8 |
+| ff_hot | 2.2 | 18.7 | 23.0 |
+| ff_hot_lv | 2.0 | 17.1 | 21.7 |
+| fs_hot | 1.7 | 14.6 | 17.5 |
+| fs_hot_rhigh | 1.4 | 11.9 | 14.1 |
 
 ## Supply rejection
 
@@ -55,11 +55,11 @@ from the macro's own supply. Ripple on vdd therefore appears at the input divide
 
 | Corner | 100 Hz (dB) | 10 kHz (dB) | 1 MHz (dB) |
 |---|---|---|---|
-| tt | 95.7 | 81.2 | 41.0 |
-| ss_cold | 93.1 | 80.5 | 40.3 |
-| ss_hot | 100.3 | 81.3 | 40.8 |
-| ff_cold | 92.8 | 81.1 | 41.1 |
-| ff_hot | 101.3 | 81.9 | 41.6 |
-| ff_hot_lv | 90.5 | 80.8 | 40.9 |
-| fs_hot | 89.0 | 80.9 | 41.1 |
-| fs_hot_rhigh | 87.6 | 80.8 | 41.1 |
+| tt | 96.2 | 81.2 | 40.6 |
+| ss_cold | 93.5 | 80.5 | 39.9 |
+| ss_hot | 101.4 | 81.2 | 40.4 |
+| ff_cold | 93.1 | 81.1 | 40.9 |
+| ff_hot | 99.8 | 81.8 | 41.2 |
+| ff_hot_lv | 89.9 | 80.7 | 40.5 |
+| fs_hot | 92.0 | 81.2 | 40.6 |
+| fs_hot_rhigh | 89.8 | 81.0 | 40.6 |
