@@ -50,11 +50,11 @@ Cases 23 to 30 come from a read of the macro with its core drawn, and cases
        an ideal bench source hides it. The ref pin sinks up to 0.61 mA.
      - major
      - Port limit of 1 ohm for the reference, the macro's strap under
-       0.2 ohm, estimated strap and link resistance in the netlists, every
-       bench feeding ref through 1 ohm.
+       0.2 ohm (case 32), every bench feeding ref through 1 ohm and the
+       macro's own strap.
      - row function at every corner; ``make ref-sweep`` at tt gives a gain
-       of 9.953, 9.909, 9.865 and 9.736 at 0, 1, 2 and 5 ohm (-0.44 % per
-       ohm, extracted core).
+       of 9.957, 9.913, 9.869 and 9.740 at 0, 1, 2 and 5 ohm (-0.44 % per
+       ohm, every block extracted).
    * - 4
      - An nfet_01v8 mirror puts 8.5 to 9.6 nV/rtHz of flicker on the input
        at 100 kHz, which takes the total to 20 nV/rtHz at ss_hot.
@@ -104,8 +104,8 @@ Cases 23 to 30 come from a read of the macro with its core drawn, and cases
      - major
      - M6 at the mirror's current density and length.
      - trim bench (raw_offset_uv); ``make offset-temperature`` at tt
-       without mismatch reads -60.5, -109.5 and -161.2 uV at -40, 27 and
-       85 C (extracted core), under 0.9 uV/C. See the departure for M6
+       without mismatch reads -36.4, -84.3 and -136.1 uV at -40, 27 and
+       85 C (every block extracted), under 0.9 uV/C. See the departure for M6
        below and case 16.
    * - 10
      - With the DAC unit and the tail from one PTAT source, the trim
