@@ -63,8 +63,9 @@ dac_box, dac, dac_pins = block("preamp_trimdac", dac_x, dac_y, turn=2)
 
 # Divider turned a quarter turn clockwise at the amplifier's right: fb faces the amplifier,
 # and ref and out face the macro's right edge, so the strap from Rg to the ref pin stays short.
+# fb sits just above the top of the out trunk, so the inn wire never crosses out.
 box, labels, _ = footprint("preamp_divider", turn=3)
-fb_y = (trunks["inn"][1] + trunks["inn"][3]) / 2
+fb_y = trunks["out"][3] + 3.5
 divider_y = fb_y - labels["fb"][2]
 divider_box, divider, divider_pins = block("preamp_divider", ota_box[2] + GAP - box[0], divider_y, turn=3)
 
@@ -84,7 +85,8 @@ x, _ = middle(trunks["inp"])
 wire = vwire("met3", x, bottom, trunks["inp"][1] + 0.5)
 pin("met3", "inp", (wire[0], bottom, wire[2], bottom + 0.6))
 
-# inn straight across from the divider's fb on met4, over the amplifier
+# inn straight across from the divider's fb on met4 over the amplifier, clear of the out
+# trunk's top end, then down on met3 to the inn trunk
 _, fx, fy = divider["fb"]
 x_inn, _ = middle(trunks["inn"])
 x_turn = divider_box[0] - GAP / 2
@@ -92,6 +94,7 @@ hwire("met3", x_turn - 0.5, fx + 0.3, fy)
 pad(x_turn, fy, "met3", "met4")
 hwire("met4", x_inn - 0.5, x_turn + 0.5, fy)
 pad(x_inn, fy, "met3", "met4")
+vwire("met3", x_inn, trunks["inn"][3] - 0.5, fy)
 
 # out from its trunk over the divider to the divider's out tab and the right edge, on met4
 _, ox, oy = divider["out"]

@@ -43,7 +43,7 @@ The table comes from `signoff run signoff/preamp.toml` in CI: the whole macro wi
 | Closed-loop -3 dB bandwidth | at least 3 MHz | 6.97 | 5.19 | fs_hot_rhigh | met | extracted |
 | Gain over the full swing, from power-up | 9.8 to 10.2 | 9.913 | 9.852 | fs_hot | met | extracted |
 | Supply current at rest | at most 0.9 mA | 0.799 | | tt only | met | extracted |
-| Start-up settling, 1 us and 1000 us ramps | at most 20 us | 2.06 | 3.12 | ss_cold, 1 us | met | extracted |
+| Start-up settling, 1 us and 1000 us ramps | at most 20 us | 2.06 | 3.14 | ss_cold, 1 us | met | extracted |
 | Offset after trim, 20 seeds | at most 600 uV | | 98.9 | seed 5 | met | extracted |
 | Offset before trim, sigma of 20 seeds | reported | 597 uV | | | stretch | extracted |
 | Drift after trim, 20 seeds | at most 3 uV/C | | 1.26 | seed 8 | stretch, met | extracted |
@@ -95,8 +95,8 @@ The macro contains no synthesised logic, because the trim code arrives on static
 | vdd | supply | 1.62 to 1.98 V | met5 strap along the top edge, 3 um | |
 | vss | ground | 0 V | met5 strap along the bottom edge, 3 um | one substrate ground |
 | inp | input | 0.40 to 0.50 V | met3, bottom edge, x 118.45 | bridge output through about 1 kohm |
-| ref | input | 0.40 V | met3, right edge, y 96.96 to 127.49 | source of at most 1 ohm, sinks 0 to 0.61 mA |
-| out | output | 0.40 to 1.40 V | met4, right edge, y 92.79 to 94.39 | drives 5 pF and the divider |
+| ref | input | 0.40 V | met3, right edge, y 129.96 to 160.49 | source of at most 1 ohm, sinks 0 to 0.61 mA |
+| out | output | 0.40 to 1.40 V | met4, right edge, y 125.79 to 127.39 | drives 5 pF and the divider |
 | trim0 to trim4 | input | 0 or vdd | met2, bottom edge, x 40.20, 29.90, 50.50, 35.05, 45.35 | static offset code, trim4 is the MSB; a higher code raises the output |
 
 Places are in um from the macro's lower left corner, which is the GDS origin. The LEF (`make lef`) gives the same shapes.

@@ -98,7 +98,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Settling, full swing up | out 0.40 to 1.40 V, within 1 mV | 256 | 328 | 426 | ns | C, extracted |
 | Settling, full swing down | out 1.40 to 0.40 V, within 1 mV | 202 | 260 | 318 | ns | C, extracted |
 | Output slope, full swing | 20 % to 80 %, rising and falling | 11.9 | 15.3, 18.4 | 23.8 | V/us | C, extracted |
-| Start-up | end of the supply ramp to out within 20 mV of 0.90 V, slower of a 1 us and a 1000 us ramp | 1.47 | 2.06 | 3.12 | us | CI, X, extracted |
+| Start-up | end of the supply ramp to out within 20 mV of 0.90 V, slower of a 1 us and a 1000 us ramp | 1.47 | 2.06 | 3.14 | us | CI, X, extracted |
 
 Notes on the table:
 
@@ -139,8 +139,8 @@ The macro is 201.89 x 291.25 um (58,800 um2), with its origin at the lower left 
 | trim0 | met2 | bottom | x 40.20 | 0.7 wide |
 | trim4 | met2 | bottom | x 45.35 | 0.7 wide |
 | trim2 | met2 | bottom | x 50.50 | 0.7 wide |
-| out | met4 | right | y 92.79 to 94.39 | 1.6 tall |
-| ref | met3 | right | y 96.96 to 127.49 | 30.5 tall |
+| out | met4 | right | y 125.79 to 127.39 | 1.6 tall |
+| ref | met3 | right | y 129.96 to 160.49 | 30.5 tall |
 
 The ref pin is as wide as the strap plate over Rg's ends inside the divider, so the reference path within the macro stays at a few milliohms. The chip's reference should meet it with a wire of the same width.
 

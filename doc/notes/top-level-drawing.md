@@ -11,3 +11,7 @@ Magic's `port makeall` followed by a plain `lef write` gave every pin all the ge
 ## idac leaving at the far edge
 
 The bias first brought idac out at its top edge, away from the DAC, which would have taken a wire of about 350 um round the bias. The bias's idac trunk now runs to its bottom edge beside itail and iout, and the top level takes it down the DAC's left side.
+
+## inn across the out trunk
+
+The first assembly put the divider's fb level with the middle of the inn trunk, so the inn wire on met4 crossed the out trunk on its way over the amplifier. The crossing was small (about 1 um2, a few hundredths of a femtofarad in parallel with Rf), but the divider now sits higher, with fb 3.5 um above the top of the out trunk, and inn runs over the amplifier clear of out before it drops on met3 to the inn trunk. The load wires still cross each other's trunks (load_out passes over the load_diode trunk), which couples the mirror's two nodes and nothing else.
