@@ -93,7 +93,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Supply current | at rest, divider included | 0.671 | 0.799 | 0.976 | mA | CI, X, extracted |
 | Supply rejection | 100 Hz, referred to the input | 89.8 | 96.2 | 101.4 | dB | C, extracted |
 | Supply rejection | 10 kHz | 80.5 | 81.2 | 81.8 | dB | C, extracted |
-| Supply rejection | 1 MHz | 39.9 | 40.6 | 41.2 | dB | C, extracted |
+| Supply rejection | 1 MHz | 39.9 | 40.7 | 41.2 | dB | C, extracted |
 | Settling, small step | input +10 mV, out within 1 mV | 100 | 100 | 154 | ns | C, extracted |
 | Settling, full swing up | out 0.40 to 1.40 V, within 1 mV | 256 | 328 | 426 | ns | C, extracted |
 | Settling, full swing down | out 1.40 to 0.40 V, within 1 mV | 202 | 260 | 318 | ns | C, extracted |

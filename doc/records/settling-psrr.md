@@ -55,7 +55,7 @@ from the macro's own supply. Ripple on vdd therefore appears at the input divide
 
 | Corner | 100 Hz (dB) | 10 kHz (dB) | 1 MHz (dB) |
 |---|---|---|---|
-| tt | 96.2 | 81.2 | 40.6 |
+| tt | 96.2 | 81.2 | 40.7 |
 | ss_cold | 93.5 | 80.5 | 39.9 |
 | ss_hot | 101.4 | 81.2 | 40.4 |
 | ff_cold | 93.1 | 81.1 | 40.9 |
