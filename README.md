@@ -65,7 +65,7 @@ Each drawn block has a configuration of its own, of kind analog at tt, ss_cold a
 
 `signoff/preamp_macro.toml` lists the four blocks and the top level, and checks the assembled macro's DRC, LVS, extraction and LEF. The amplifier's planted layout fault (one pair unit's drain strapped to the other side) is caught by LVS. Two circuit faults are planted in copies of the project by `signoff run signoff/preamp.toml`, each a slip made in a netlist and drawn as designed, so the copy is rebuilt with `make gds` and still passes LVS: the start-up device's gate tied to vss is caught by the start-up row, and Rg drawn as two units in parallel (gain 1 + 1800/301 = 6.98, a slip that also moves the model's gain) by the function row.
 
-Nine more crossings (slow at the high supply, both skewed processes, passives against transistors) were run outside CI with `make crossings` on the drawn macro and are recorded in `doc/crossings.md`. Every row is met there too, with at least 61.3 dB of open-loop gain, at most 17.6 nV/rtHz of noise and at least 69.0 degrees of phase margin. CI takes about 10 minutes on 8 cores.
+Nine more crossings (slow at the high supply, both skewed processes, passives against transistors) were run outside CI with `make crossings` on the drawn macro and are recorded in `doc/crossings.md`. Every row is met there too, with at least 61.3 dB of open-loop gain, at most 17.6 nV/rtHz of noise and at least 69.0 degrees of phase margin. CI (`.ci/run`) takes about 12 minutes on 8 cores.
 
 The full electrical table, with min, typ and max over every corner and crossing, settling into 5 pF, supply rejection and the supply current's spread with the resistors, is in the [datasheet](doc/datasheet.md), with its typical curves, its pin map and the trim procedure.
 
