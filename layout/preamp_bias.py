@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from primitives import CLEAR, ISLAND_GAP, RING_METAL, TAP, Drawing, row_width  # noqa: E402
+from primitives import CLEAR, RING_METAL, TAP, Drawing, row_width  # noqa: E402
 
 # unit sizes, um
 PMOS_UNIT = (2.0, 4.0)       # lvt mirror unit, W and L

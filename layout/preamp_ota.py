@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from primitives import (CLEAR, ENDCAP, HEAD, ISLAND_GAP, RING_METAL, SD, TAP, TRUNK, Drawing, dummy,  # noqa: E402
-                        overlap, row_width, strap, strip_x, units, width_of)
+                        row_width, strap, strip_x, units, width_of)
 
 # sizes: fingers, width and length in um
 PAIR = dict(fingers=8, w=37.5, l=4.0)          # M1 and M2, each side
