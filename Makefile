@@ -3,7 +3,7 @@
 PYTHON ?= python3
 # KLayout's Python module renders the layout pictures
 KLAYOUT_VERSION = 0.30.12
-BENCHES = transient startup loop closed noise trim
+BENCHES = transient mode_change startup loop closed noise trim
 CROSSINGS = ff_hot_lv fs_hot fs_hot_rhigh ss_cold_hv ss_hot_hv sf_cold sf_hot fs_cold \
 	tt_rc_high tt_rc_low ss_cold_rc_low ff_hot_rc_high
 CURVES = curve_noise curve_loop curve_closed curve_trim curve_startup curve_step curve_psrr
@@ -41,7 +41,7 @@ ip/preamp_trimdac.spice: ip/gen_trimdac.py
 	$(PYTHON) ip/gen_trimdac.py
 
 # drawn cells, each built from its own script before every sign-off
-SCRIPTS = $(filter-out primitives render taps,$(basename $(notdir $(wildcard layout/*.py))))
+SCRIPTS = $(filter-out primitives render taps lef_check,$(basename $(notdir $(wildcard layout/*.py))))
 # the top level reads its leaves' GDS, so it comes last
 LAYOUTS = $(filter-out preamp,$(SCRIPTS)) $(filter preamp,$(SCRIPTS))
 

@@ -20,7 +20,8 @@ rsource source inp 1k
 vref ref_source 0 0.40
 rref ref_source ref {1 + strap_ohm}
 
-xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
+vgain20 gain_low 0 0
+xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high gain_low preamp
 cload out 0 5p
 
 .tran 5n 54u 0 20n

@@ -1,4 +1,4 @@
-* preamp input noise, source resistor noiseless, at trim codes 0, 16 and 31
+* preamp input noise, source resistor noiseless, at trim codes 0, 16 and 31, both gains
 .include $ROOT/ip/preamp_bias.spice
 .include $ROOT/ip/preamp_ota.spice
 .include $ROOT/ip/preamp_trimdac.spice
@@ -6,18 +6,22 @@
 .include $ROOT/ip/preamp.spice
 .include $ROOT/benches/wiring.spice
 
+* mode: 0 for gain 10, 1 for gain 20
+.param gain20_on = 0
+
 vdd vdd 0 {vdd}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
+vgain20 gain20 0 {gain20_on*vdd}
 vsource source 0 dc 0.45 ac 1
 rsource source inp 1k noisy=0
-vref ref_source 0 0.40
-rref ref_source ref {1 + strap_ohm} noisy=0
-xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 preamp
-xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
+vref ref_source 0 {0.40 + gain20_on*0.026316}
+rref ref_source ref {1 + strap_ohm + gain20_on*(strap_ohm_g20 - strap_ohm)} noisy=0
+xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 gain20 preamp
+xwiring 0 inp xdut.inn out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref gain20 preamp_wiring
 cload out 0 5p
 
 .control
@@ -27,58 +31,56 @@ op
 let supply_op = v(vdd)
 set supply = $&supply_op
 
-* code 0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-noise v(out) vsource dec 10 1k 100k 1
-let density_1k = noise1.inoise_spectrum[0]*1e9
-let density_100k = noise1.inoise_spectrum[20]*1e9
-set en_1k_code0 = $&density_1k
-set en_100k_code0 = $&density_100k
-echo "en_1k_code0 = $en_1k_code0"
-echo "en_100k_code0 = $en_100k_code0"
-setplot noise1
-write noise_code0.raw
+* each noise run leaves its spectrum and then its integral as plots
+set spectrum = 1
+foreach gain 10 20
+  if $gain eq 20
+    alterparam gain20_on = 1
+    reset
+    set suffix = "_g20"
+  else
+    set suffix = ""
+  end
+  set en_1k_worst = 0
+  set en_100k_worst = 0
 
-* code 16
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = $supply
-noise v(out) vsource dec 10 1k 100k 1
-let density_1k = noise3.inoise_spectrum[0]*1e9
-let density_100k = noise3.inoise_spectrum[20]*1e9
-set en_1k_code16 = $&density_1k
-set en_100k_code16 = $&density_100k
-echo "en_1k_code16 = $en_1k_code16"
-echo "en_100k_code16 = $en_100k_code16"
-setplot noise3
-write noise_code16.raw
+  foreach code 0 16 31
+    if $code eq 0
+      set low_bits = 0
+      set msb = 0
+    end
+    if $code eq 16
+      set low_bits = 0
+      set msb = $supply
+    end
+    if $code eq 31
+      set low_bits = $supply
+      set msb = $supply
+    end
+    alter vtrim0 dc = $low_bits
+    alter vtrim1 dc = $low_bits
+    alter vtrim2 dc = $low_bits
+    alter vtrim3 dc = $low_bits
+    alter vtrim4 dc = $msb
 
-* code 31
-alter vtrim0 dc = $supply
-alter vtrim1 dc = $supply
-alter vtrim2 dc = $supply
-alter vtrim3 dc = $supply
-alter vtrim4 dc = $supply
-noise v(out) vsource dec 10 1k 100k 1
-let density_1k = noise5.inoise_spectrum[0]*1e9
-let density_100k = noise5.inoise_spectrum[20]*1e9
-set en_1k_code31 = $&density_1k
-set en_100k_code31 = $&density_100k
-echo "en_1k_code31 = $en_1k_code31"
-echo "en_100k_code31 = $en_100k_code31"
-setplot noise5
-write noise_code31.raw
+    noise v(out) vsource dec 10 1k 100k 1
+    setplot noise$spectrum
+    write noise_code{$code}{$suffix}.raw
+    let density_1k = inoise_spectrum[0]*1e9
+    let density_100k = inoise_spectrum[20]*1e9
+    echo "en_1k_code{$code}{$suffix} = $&density_1k"
+    echo "en_100k_code{$code}{$suffix} = $&density_100k"
+    let worst = max($en_1k_worst, density_1k)
+    set en_1k_worst = $&worst
+    let worst = max($en_100k_worst, density_100k)
+    set en_100k_worst = $&worst
+    let next = $spectrum + 2
+    set spectrum = $&next
+  end
 
-* worst of the three codes
-let en_1k_nv = max(max($en_1k_code0, $en_1k_code16), $en_1k_code31)
-let en_100k_nv = max(max($en_100k_code0, $en_100k_code16), $en_100k_code31)
-echo "en_1k_nv = $&en_1k_nv"
-echo "en_100k_nv = $&en_100k_nv"
+  * worst of the three codes
+  echo "en_1k_nv$suffix = $en_1k_worst"
+  echo "en_100k_nv$suffix = $en_100k_worst"
+end
 .endc
 .end

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 CODES = (0, 16, 31)
+MODES = {"": "gain 10", "_g20": "gain 20"}
 FREQUENCIES = (1e3, 100e3)
 TOP = 8
 GENERATOR = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_thermal|_1overf)$")
@@ -67,14 +68,30 @@ def shares(vectors, frequency):
     return sorted(((math.sqrt(value), instance) for instance, value in power.items()), reverse=True)
 
 
+def blocks(instance_shares):
+    """The shares summed in power over each block, the instance name less its last part."""
+    power = {}
+    for density, instance in instance_shares:
+        block = instance.rsplit(".", 1)[0]
+        power[block] = power.get(block, 0.0) + density**2
+    return sorted(((math.sqrt(value), block) for block, value in power.items()), reverse=True)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        for code in CODES:
-            vectors = read_raw(folder/f"noise_code{code}.raw")
-            for frequency in FREQUENCIES:
-                for density, instance in shares(vectors, frequency)[:TOP]:
-                    print(f"share code {code:2d} at {frequency/1e3:5.0f} kHz  {density*1e9:7.3f} nV/rtHz  {instance}")
+        for suffix, mode in MODES.items():
+            for code in CODES:
+                vectors = read_raw(folder/f"noise_code{code}{suffix}.raw")
+                for frequency in FREQUENCIES:
+                    found = shares(vectors, frequency)
+                    for density, instance in found[:TOP]:
+                        print(f"share {mode} code {code:2d} at {frequency/1e3:5.0f} kHz  "
+                              f"{density*1e9:7.3f} nV/rtHz  {instance}")
+                    # the tap and Cc switches sit in the divider and the amplifier
+                    for density, block in blocks(found):
+                        print(f"block {mode} code {code:2d} at {frequency/1e3:5.0f} kHz  "
+                              f"{density*1e9:7.3f} nV/rtHz  {block}")
     except (OSError, RawError) as error:
         print(f"noise shares: {error}", file=sys.stderr)
         return 1

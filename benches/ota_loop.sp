@@ -2,7 +2,7 @@
 .include $ROOT/ip/preamp_ota.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 inp inn out itail iout load_diode load_out preamp_ota
+xdut vdd 0 inp inn out itail iout load_diode load_out 0 preamp_ota
 
 * bias block outputs, and the trim DAC's 31 sinks of idac/24 split evenly
 iitail itail 0 10u

@@ -45,6 +45,8 @@ def figures(folder, names):
             raise GatherError(f"{log}: {match.group(1)} is not a number: {match.group(2)!r}") from None
         if value != value or abs(value) == float("inf"):
             raise GatherError(f"{log}: {match.group(1)} is not finite")
+        if match.group(1) in SETTLING and value < 0:
+            raise GatherError(f"{log}: {match.group(1)} is negative, the output never left its band")
         found[match.group(1)] = value
 
     missing = [name for name in names if name not in found]

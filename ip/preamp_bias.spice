@@ -121,9 +121,17 @@ XMDV_3 idac z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=6.3 nf=1 ad=0.348 as=0
 XMDV_4 idac z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=6.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMDV_5 idac z vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=6.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* row-end dummies of the core row and the PMOS array, and of the resistor column
+* row-end dummies of the core row, the long-L rows and the PMOS rows, and of the resistor stack
 XDN_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDN_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDL_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_7 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDL_8 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDP_3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,5 @@
 * preamp_ota: two-stage Miller amplifier of the bridge preamplifier, one instance a drawn finger
-.subckt preamp_ota vdd vss inp inn out itail iout load_diode load_out
+.subckt preamp_ota vdd vss inp inn out itail iout load_diode load_out gain20
 
 * input pair, n-well on vdd, rows ABBA over BAAB, two fingers a unit
 * 300/4 um a side: 1200 um2 for offset and flicker, gm/ID near 13 at 35 uA
@@ -76,7 +76,8 @@ XM12_1 vbc itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.3
 XM12_2 vbc itail vdd vdd sky130_fd_pr__pfet_01v8 W=25.5 L=2 nf=1 ad=7.395 as=7.395 pd=51.58 ps=51.58
 
 * second stage
-* 260/1 um at 0.45 mA: gm/ID near 14 for gain into the divider
+* 364/1 um at 0.45 mA: gm/ID near 15 for gain into the divider, and a load_out low enough
+* to leave M2 its Vsd at fs, 85 C, 1.62 V
 XM6_1 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM6_2 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM6_3 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
@@ -87,6 +88,10 @@ XM6_7 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=
 XM6_8 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM6_9 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM6_10 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_11 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_12 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_13 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XM6_14 out load_out vss vss sky130_fd_pr__nfet_01v8_lvt W=26 L=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XM9 iout iout vdd vdd sky130_fd_pr__pfet_01v8 W=18.6 L=1 nf=1 ad=5.394 as=5.394 pd=37.78 ps=37.78
 * 1358/1 um for 0.70 mA
 XM7_1 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
@@ -104,7 +109,23 @@ XM7_12 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 
 XM7_13 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
 XM7_14 out iout vdd vdd sky130_fd_pr__pfet_01v8 W=97 L=1 nf=1 ad=28.13 as=28.13 pd=194.58 ps=194.58
 
-* compensation, bottom plate on out
-XCc load_out out sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* compensation in two halves, bottom plates on out
+* The crossover beta gm1/Cc stays put at gain 20 only if Cc halves with beta.
+XCc1 load_out out sky130_fd_pr__cap_mim_m3_1 W=22 L=11
+XCc2 cc_half out sky130_fd_pr__cap_mim_m3_1 W=22 L=11
+
+* switch of the second half, on its load_out side where an NMOS has gate drive
+* 20/0.5 um: its zero with the half stays above 600 MHz at the bottom of the swing
+XSC_1 load_out gain10 cc_half vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSC_2 load_out gain10 cc_half vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSC_3 load_out gain10 cc_half vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSC_4 load_out gain10 cc_half vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* loose plate held at vss while the half is out
+XSH cc_half gain20 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switch gate drive
+XIP gain10 gain20 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN gain10 gain20 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends preamp_ota

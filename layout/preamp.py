@@ -20,13 +20,13 @@ drawing = Drawing("preamp")
 rect, stack, pin = drawing.rect, drawing.stack, drawing.pin
 
 
-def footprint(name, turn=0):
+def footprint(name, turn=0, mirror=False):
     """Box and labels of a block placed at the origin, without drawing it."""
-    return Drawing("scratch").place(os.path.join(GDS, f"{name}.gds"), 0, 0, turn)
+    return Drawing("scratch").place(os.path.join(GDS, f"{name}.gds"), 0, 0, turn, mirror)
 
 
-def block(name, x, y, turn=0):
-    return drawing.place(os.path.join(GDS, f"{name}.gds"), x, y, turn)
+def block(name, x, y, turn=0, mirror=False):
+    return drawing.place(os.path.join(GDS, f"{name}.gds"), x, y, turn, mirror)
 
 
 def hwire(layer, x0, x1, y, width=WIRE):
@@ -46,7 +46,7 @@ def middle(box):
 
 
 # amplifier at the origin, its ports read from its own script
-ota_box, _, _ = block("preamp_ota", 0, 0)
+ota_box, ota_labels, _ = block("preamp_ota", 0, 0)
 trunks = ota.trunks
 # itail lands on the tail diode's drain strip, iout on M9's gate strap
 itail_x = ota.strip_x(ota.tail, "itail")[0]
@@ -61,13 +61,14 @@ dac_x = ota_box[0] - GAP - box[2]
 dac_y = trunks["load_out"][1] + 1.0 - min(labels[net][2] for net in ("load_out", "load_diode"))
 dac_box, dac, dac_pins = block("preamp_trimdac", dac_x, dac_y, turn=2)
 
-# Divider turned a quarter turn clockwise at the amplifier's right: fb faces the amplifier,
-# and ref and out face the macro's right edge, so the strap from Rg to the ref pin stays short.
-# fb sits just above the top of the out trunk, so the inn wire never crosses out.
-box, labels, _ = footprint("preamp_divider", turn=3)
+# Divider turned and mirrored, so its long axis runs up the amplifier's right side: inn faces
+# the amplifier near the divider's top, ref and out face the macro's right edge, and vdd and
+# gain20 leave at its top. inn sits just above the top of the out trunk, so the inn wire never
+# crosses out.
+box, labels, _ = footprint("preamp_divider", turn=3, mirror=True)
 fb_y = trunks["out"][3] + 3.5
-divider_y = fb_y - labels["fb"][2]
-divider_box, divider, divider_pins = block("preamp_divider", ota_box[2] + GAP - box[0], divider_y, turn=3)
+divider_y = fb_y - labels["inn"][2]
+divider_box, divider, divider_pins = block("preamp_divider", ota_box[2] + GAP - box[0], divider_y, turn=3, mirror=True)
 
 # Bias above the amplifier and the DAC, its output pins over the amplifier
 box, labels, _ = footprint("preamp_bias")
@@ -85,9 +86,9 @@ x, _ = middle(trunks["inp"])
 wire = vwire("met3", x, bottom, trunks["inp"][1] + 0.5)
 pin("met3", "inp", (wire[0], bottom, wire[2], bottom + 0.6))
 
-# inn straight across from the divider's fb on met4 over the amplifier, clear of the out
+# inn straight across from the divider on met4 over the amplifier, clear of the out
 # trunk's top end, then down on met3 to the inn trunk
-_, fx, fy = divider["fb"]
+_, fx, fy = divider["inn"]
 x_inn, _ = middle(trunks["inn"])
 x_turn = divider_box[0] - GAP / 2
 hwire("met3", x_turn - 0.5, fx + 0.3, fy)
@@ -96,20 +97,18 @@ hwire("met4", x_inn - 0.5, x_turn + 0.5, fy)
 pad(x_inn, fy, "met3", "met4")
 vwire("met3", x_inn, trunks["inn"][3] - 0.5, fy)
 
-# out from its trunk over the divider to the divider's out tab and the right edge, on met4
+# out from its trunk on met4 across to the divider's out pin and on to the right edge, over
+# the ref strap
 _, ox, oy = divider["out"]
 x_out, _ = middle(trunks["out"])
-x_turn = divider_box[2] + 1.5
 pad(x_out, oy, "met3", "met4", size=1.6)
-hwire("met2", ox - 0.3, x_turn + 0.8, oy, width=1.6)
-pad(x_turn, oy, "met2", "met4", size=1.6)
 wire = hwire("met4", x_out - 0.8, right, oy, width=1.6)
 pin("met4", "out", (right - 0.6, wire[1], right, wire[3]))
 
 # ref: the strap plate over Rg's ends carried out to the right edge at its full width
-# A quarter turn clockwise takes the divider's x to -y, so the plate's x span sets the strap's height.
-plate = divider_script.ref_plate
-ref_strap = rect("met3", divider_box[2] - 0.6, divider_y - plate[2], right, divider_y - plate[0])
+ref_pin = divider_pins["ref"]
+ref_strap = rect("met3", divider_box[2] - 0.6, divider_y + divider_script.ref_plate[0],
+                 right, divider_y + divider_script.ref_plate[2])
 pin("met3", "ref", (right - 0.6, ref_strap[1], right, ref_strap[3]))
 
 # load nodes straight across from the DAC to their trunks, on met4
@@ -123,10 +122,30 @@ for net in ("load_diode", "load_out"):
     pad(x_trunk, ly, "met3", "met4")
 
 # trim pins straight down to the bottom edge
+trim_x = []
 for bit in range(5):
     _, tx, ty = dac[f"trim{bit}"]
     wire = vwire("met2", tx, bottom, ty + 0.3, width=0.7)
     pin("met2", f"trim{bit}", (wire[0], bottom, wire[2], bottom + 0.6))
+    trim_x.append(tx)
+
+# gain20 beside the trim pins, along the bottom gap under the amplifier's gain20 pin, then up
+# the divider's far side and over its top to the divider's own pin. It only crosses inp, ref and
+# out, and it is static.
+pitch = (max(trim_x) - min(trim_x)) / 4
+gain_x = max(trim_x) + pitch
+gain_y = bottom + SUPPLY + GAP
+wire = vwire("met2", gain_x, bottom, gain_y + 0.35, width=0.7)
+pin("met2", "gain20", (wire[0], bottom, wire[2], bottom + 0.6))
+side_x = divider_box[2] + 1.5
+over_y = divider_box[3] + 1.5
+hwire("met2", gain_x - 0.35, side_x + 0.35, gain_y, width=0.7)
+vwire("met2", side_x, gain_y - 0.35, over_y + 0.35, width=0.7)
+_, ax, ay = ota_labels["gain20"]
+vwire("met2", ax, gain_y - 0.35, ay, width=0.7)
+_, gx, gy = divider["gain20"]
+hwire("met2", gx - 0.35, side_x + 0.35, over_y, width=0.7)
+vwire("met2", gx, gy, over_y + 0.35, width=0.7)
 
 # bias outputs down into the amplifier's top, then across on met4 to the diodes' straps
 for net, x_strap, y_strap in (("itail", itail_x, itail_y),
@@ -195,11 +214,15 @@ for x in (bar[0] + 10.0, (bar[0] + bar[2]) / 2, bar[2] - 10.0):
     rect("met1", x - POWER / 2, bar[1], x + POWER / 2, bar[3] + GAP)
     drop((x - POWER / 2, bar[3] + 0.5, x + POWER / 2, bar[3] + GAP), "met1", vdd_strap)
 
-# divider: its vss bar faces up after the turn
+# divider: its vss bar runs along its bottom, its vdd pin (the tap switches' inverter) at its top
 bar = divider_pins["vss"]
 x = (bar[0] + bar[2]) / 2
-rect("met1", x - POWER / 2, bar[1], x + POWER / 2, bar[3] + GAP)
-drop((x - POWER / 2, bar[3] + 0.5, x + POWER / 2, bar[3] + GAP), "met1", vss_strap)
+rect("met1", x - POWER / 2, bar[1] - GAP - POWER, x + POWER / 2, bar[3])
+drop((x - POWER / 2, bar[1] - GAP - POWER, x + POWER / 2, bar[1] - GAP), "met1", vss_strap)
+pad_box = divider_pins["vdd"]
+x = (pad_box[0] + pad_box[2]) / 2
+rect("met1", x - POWER / 2, pad_box[1], x + POWER / 2, pad_box[3] + GAP + POWER)
+drop((x - POWER / 2, pad_box[3] + GAP, x + POWER / 2, pad_box[3] + GAP + POWER), "met1", vdd_strap)
 
 # the macro's lower left corner at the origin
 drawing.move(-left, -bottom)

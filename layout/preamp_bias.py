@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from primitives import CLEAR, RING_METAL, TAP, Drawing, row_width  # noqa: E402
+from primitives import CLEAR, RING_METAL, SD, TAP, Drawing  # noqa: E402
 
 # unit sizes, um
 PMOS_UNIT = (2.0, 4.0)       # lvt mirror unit, W and L
@@ -23,41 +23,46 @@ TRUNK_WIDTH = 0.8
 TRUNK_PITCH = 1.6
 ROW_GAP = 0.6      # between a row's zone and a tap bar
 RES_GAP = 1.0      # poly to poly between resistor units
+RES_CLEAR = 1.0    # resistor poly to a tap
 WELL_GAP = 1.2     # p-tap ring to n-well
 
 drawing = Drawing("preamp_bias")
 rect, via, pin, label = drawing.rect, drawing.via, drawing.pin, drawing.label
 
-# channel trunks, left to right; x and rs sit next to the resistors
+# Trunks run on met3 over the rows. The three outputs keep the places the top level wires to.
 TRUNKS = ["vss", "su", "nb", "pb", "y", "z", "f", "tb", "idac", "itail", "iout", "x", "rs"]
+trunk_x = {net: 121.0 + TRUNK_PITCH * index for index, net in enumerate(TRUNKS)}
 
 
-def chain(tokens, source):
-    """Islands of fingers from (gate, drain, count) tokens.
+def islands(units, source):
+    """Islands of fingers from (gate, drain) units in drawing order, None for a dummy.
 
-    A pair shares its drain strip, and pairs share source strips. A single finger
-    ends its island on its drain, or opens the next one flipped. A dummy is an island
-    of its own, or its strap on the source would touch the next gate's strap.
+    A finger shares a strip with the one before it where the nets allow, and an island
+    ends where they do not. A dummy is an island of its own, or its strap on the source
+    would touch the next gate's strap.
     """
-    islands, nets = [], []
-    for gate, drain, count in tokens:
-        if gate == "dummy":
+    result, nets = [], []
+    for index, unit in enumerate(units):
+        if unit is None:
             if nets:
-                islands.append(nets)
+                result.append(nets)
                 nets = []
-            islands.append([source, source, source])
+            result.append([source, source, source])
             continue
-        if count == 2:
-            nets += ([] if nets else [source]) + [gate, drain, gate, source]
-        elif nets:
+        gate, drain = unit
+        if nets and nets[-1] == source:
             nets += [gate, drain]
-            islands.append(nets)
-            nets = []
-        else:
-            nets = [drain, gate, source]
+            continue
+        if nets and nets[-1] == drain:
+            nets += [gate, source]
+            continue
+        if nets:
+            result.append(nets)
+        following = units[index + 1] if index + 1 < len(units) else None
+        nets = [source, gate, drain] if following and following[1] == drain else [drain, gate, source]
     if nets:
-        islands.append(nets)
-    return islands
+        result.append(nets)
+    return result
 
 
 class Band:
@@ -69,12 +74,11 @@ class Band:
         self.gate_depth = 1.0 if len(gates) <= 1 else 1.4 + BUS_PITCH * (len(gates) - 1) - 0.4
         self.y0 = y + self.gate_depth
         self.rows = []
-        for x, length, width, islands, lvt, dummy_net in rows:
+        for x, length, width, nets, lvt, dummy_net in rows:
             heads = {net: "bottom" for net in gates}
             heads[dummy_net] = "bottom"
-            widths = width if isinstance(width, list) else [width] * len(islands)
-            self.rows.append(drawing.finger_row(x, self.y0, length, list(zip(widths, islands)),
-                                                pmos, lvt, heads))
+            widths = width if isinstance(width, list) else [width] * len(nets)
+            self.rows.append(drawing.finger_row(x, self.y0, length, list(zip(widths, nets)), pmos, lvt, heads))
         self.y1 = max(row.y1 for row in self.rows)
         self.top = self.y1 + 0.5 + BUS_PITCH * len(strips) - 0.4
         self.bottom = y
@@ -98,12 +102,12 @@ class Band:
         return [box for row in self.rows for snet, box in row.strip_boxes if snet == net]
 
     def draw_buses(self, reach):
-        """met2 buses out to reach[net] (an x), with via1 on every strip and gate of the net."""
+        """met2 buses out over reach[net] (an x span), with via1 on every strip and gate of the net."""
         self.buses = {}
         for net in self.gates:
             y0, y1 = self.gate_bus(net)
             pieces = self.pieces(net)
-            xs = [box[0] for box in pieces] + [box[2] for box in pieces] + [reach[net]]
+            xs = [box[0] for box in pieces] + [box[2] for box in pieces] + list(reach[net])
             bus = rect("met2", min(xs), y0, max(xs), y1)
             for box in pieces:
                 drop = box if box[1] <= y0 else rect("met1", box[0], y0, box[2], box[3])
@@ -112,7 +116,7 @@ class Band:
         for net in self.strips:
             y0, y1 = self.strip_bus(net)
             boxes = self.strip_boxes(net)
-            xs = [box[0] for box in boxes] + [box[2] for box in boxes] + [reach[net]]
+            xs = [box[0] for box in boxes] + [box[2] for box in boxes] + list(reach[net])
             bus = rect("met2", min(xs), y0, max(xs), y1)
             for box in boxes:
                 rise = rect("met1", box[0], box[3] - 0.1, box[2], y1)
@@ -120,17 +124,57 @@ class Band:
             self.buses[("strip", net)] = bus
 
 
-def finger_count(islands):
-    return sum((len(nets) - 1) // 2 for nets in islands)
+class Across:
+    """Drawing with x and y exchanged, so that the vertical resistor unit lies along x."""
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = drawing.rect(layer, y0, x0, y1, x1)
+        return box[1], box[0], box[3], box[2]
+
+    def cuts(self, kind, x0, y0, x1, y1):
+        Drawing.cuts(self, kind, x0, y0, x1, y1)
 
 
-# PMOS array: the pb family under the z family, each row mirrored about the same centre
-P = "pb"
-row_a = chain([("dummy", "", 1), (P, "tb", 2), (P, "nb", 2), (P, "pb", 2), (P, "f", 2), (P, "nb", 1),
-               (P, "pb", 1), (P, "tb", 1), (P, "y", 2), (P, "pb", 2), (P, "nb", 2), (P, "tb", 2),
-               ("dummy", "", 1)], "vdd")
-row_b = chain([("dummy", "", 1), ("z", "z", 2), ("z", "f", 2), ("z", "z", 1),
-               ("z", "f", 1), ("z", "f", 2), ("z", "z", 2), ("dummy", "", 1)], "vdd")
+def resistor_across(x, y, size):
+    """A res_high_po unit along x with its body's lower left corner at (x, y); returns the
+    met1 boxes of its left and right heads."""
+    heads = Drawing.resistor_unit(Across(), y, x, size[0], size[1])
+    return [(box[1], box[0], box[3], box[2]) for box in heads]
+
+
+# long-L rows, all about one vertical axis. MF sits at the centre of the out rows with MO
+# about it, MTD at the centre of the tail rows, and a dummy ends every row.
+F, T = "f", "tb"
+long_dummy = ["vss", "vss", "vss"]
+out_rows = [
+    [long_dummy, ["iout", F, "vss", F, "iout", F, "vss"], ["vss", F, "f"],
+     ["vss", F, "iout", F, "vss", F, "iout"], long_dummy],
+    [long_dummy, ["iout", F, "vss", F, "f"], ["vss", F, "iout", F, "vss", F, "iout"],
+     ["f", F, "vss", F, "iout"], long_dummy],
+]
+tail_rows = [
+    [long_dummy, ["vss", T, "itail", T, "vss", T, "tb"], ["vss", T, "itail", T, "vss", T, "itail"], long_dummy],
+    [long_dummy, ["itail", T, "vss", T, "itail", T, "vss"], ["tb", T, "vss", T, "itail", T, "vss"], long_dummy],
+]
+
+# core: MN1 at the centre of MN2, dummies at the ends, then the start-up pair
+core_dummy = ["vss", "vss", "vss"]
+mn2 = ["rs", "nb", "pb", "nb", "rs", "nb", "pb", "nb", "rs"]
+core = [core_dummy, mn2, ["vss", "nb", "nb"], mn2, core_dummy, ["vss", "nb", "su"], ["nb", "su", "pb"]]
+core_widths = [CORE_UNIT[0]] * 6 + [STARTER[0]]
+assert CORE_UNIT[1] == STARTER[1]
+follower = [["vss", "x", "y"], ["x", "y", "z", "y", "x", "y", "z", "y", "x"]]
+
+# PMOS row A, the pb family about the diode MP2: one unit each of MP4 and MP3 either side of
+# its centre unit, MP1 and MP5 split 3:2 and 2:3 about it
+MP1, MP2, MP3, MP4, MP5 = ("pb", "nb"), ("pb", "pb"), ("pb", "y"), ("pb", "f"), ("pb", "tb")
+row_a = islands([None, MP2, MP1, MP1, MP5, MP5, MP5, MP2, MP3, MP4, MP2,
+                 MP4, MP3, MP2, MP1, MP1, MP1, MP5, MP5, MP2, None], "vdd")
+
+# row B, the z family, centred under row A
+MPV, MPV4 = ("z", "z"), ("z", "f")
+row_b = islands([None, MPV4, MPV, MPV, MPV, MPV4, MPV4, MPV4, MPV4, MPV, MPV, None], "vdd")
+
 # MDP's two fingers at the centre of MDV's five, all on one idac drain
 dac_gates = ["z", "z", "pb", "z", "pb", "z", "z"]
 row_dac = ["vdd"]
@@ -138,29 +182,29 @@ for index, gate in enumerate(dac_gates):
     row_dac += [gate, "idac" if index % 2 == 0 else "vdd"]
 row_up = ["vdd", "vss", "sua", "vss", "sub", "vss", "su"]
 
-# NMOS: MN1 at the centre of MN2, dummies at the ends
-core = [["vss", "vss", "vss"], ["rs", "nb", "pb", "nb", "rs", "nb", "pb", "nb", "rs"], ["vss", "nb", "nb"],
-        ["rs", "nb", "pb", "nb", "rs", "nb", "pb", "nb", "rs"], ["vss", "vss", "vss"]]
-start = [["vss", "nb", "su"], ["nb", "su", "pb"]]
-follower = [["vss", "x", "y"], ["x", "y", "z", "y", "x", "y", "z", "y", "x"]]
 
-# long-L rows: MTD centred in the first tail row, MF near the centre of the out rows
-T, F = "tb", "f"
-tail_rows = [chain([(T, "itail", 2), (T, "tb", 2), (T, "itail", 2)], "vss"),
-             chain([(T, "itail", 2), (T, "itail", 2), (T, "itail", 2)], "vss")]
-out_rows = [[["iout", F, "vss", F, "iout", F, "vss", F, "f", F, "vss", F, "iout", F, "vss"]],
-            [["vss", F, "iout", F, "vss", F, "iout", F, "vss", F, "iout", F, "vss", F, "f"]]]
-assert finger_count(out_rows[0]) + finger_count(out_rows[1]) == 14
+def width_of(islands_, length):
+    total = 0.0
+    for nets in islands_:
+        strips = (len(nets) + 1) // 2
+        total += strips * SD + (len(nets) - strips) * length
+    return total + 0.4 * (len(islands_) - 1)
 
-# p region, bottom up
+
+# p region, bottom up: out rows, tail rows, core with the resistors beside it
 ring_x0, ring_y0 = 0.0, 0.0
 rows_x = ring_x0 + TAP + CLEAR
+out_width = width_of(out_rows[0], LONG_UNIT[1])
+assert all(abs(width_of(row, LONG_UNIT[1]) - out_width) < 1e-6 for row in out_rows)
+axis = rows_x + out_width / 2
+tail_x = axis - width_of(tail_rows[0], LONG_UNIT[1]) / 2
+
 bands = []
-y = ring_y0 + TAP + ROW_GAP + 0.4
 tap_bars = []
+y = ring_y0 + TAP + ROW_GAP + 0.4
 
 
-def next_band(rows, gates, strips, pmos, bar=True):
+def next_band(rows, gates, strips, pmos, bar=False):
     global y
     band = Band(rows, gates, strips, pmos, y)
     bands.append(band)
@@ -171,104 +215,104 @@ def next_band(rows, gates, strips, pmos, bar=True):
     return band
 
 
-for islands in out_rows:
-    next_band([(rows_x, LONG_UNIT[1], LONG_UNIT[0], islands, False, "vss")],
-              ["f"], ["vss", "iout", "f"], False)
-for islands in tail_rows:
-    next_band([(rows_x, LONG_UNIT[1], LONG_UNIT[0], islands, False, "vss")],
-              ["tb"], ["vss", "itail", "tb"], False)
-start_x = rows_x
-follower_x = rows_x + 2 * (2 * 0.6 + CORE_UNIT[1]) + 0.4 + 2.0
-assert CORE_UNIT[1] == STARTER[1]
-small_band = next_band([(start_x, CORE_UNIT[1], [CORE_UNIT[0], STARTER[0]], start, False, "vss"),
-                        (follower_x, FOLLOWER[1], FOLLOWER[0], follower, False, "vss")],
-                       ["nb", "su", "x", "y"], ["vss", "su", "nb", "pb", "y", "x", "z"], False)
-core_band = next_band([(rows_x, CORE_UNIT[1], CORE_UNIT[0], core, False, "vss")],
-                      ["nb"], ["vss", "rs", "pb", "nb"], False, bar=False)
+# the diodes' drains reach their gate buses through the gate straps, so they need no strip bus
+out_bands = [next_band([(rows_x, LONG_UNIT[1], LONG_UNIT[0], row, False, "vss")], ["f"], ["vss", "iout"], False,
+                       bar=index == 1) for index, row in enumerate(out_rows)]
+tail_bands = [next_band([(tail_x, LONG_UNIT[1], LONG_UNIT[0], row, False, "vss")], ["tb"], ["vss", "itail"], False,
+                        bar=index == 1) for index, row in enumerate(tail_rows)]
+follower_x = rows_x + width_of(core, CORE_UNIT[1]) + 1.0
+core_band = next_band([(rows_x, CORE_UNIT[1], core_widths, core, False, "vss"),
+                       (follower_x, FOLLOWER[1], FOLLOWER[0], follower, False, "vss")],
+                      ["nb", "su", "x", "y"], ["rs", "pb", "nb", "su", "y", "x", "z"], False)
 p_rows_top = y
 
-rows_x1 = max(band.x1 for band in bands)
-
-# trunk channel and resistor column; the PMOS rows are narrower than the long-L rows
-channel_x0 = rows_x1 + CLEAR
-trunk_x = {net: channel_x0 + TRUNK_WIDTH / 2 + TRUNK_PITCH * index for index, net in enumerate(TRUNKS)}
-channel_x1 = channel_x0 + TRUNK_PITCH * (len(TRUNKS) - 1) + TRUNK_WIDTH
-res_x0 = channel_x1 + 2.5
+# resistor stack beside the follower, each unit lying along x
 res_order = [("XRD_1", R2, "vss", "vss"), ("XR1", R1, "vss", "rs"), ("XR2A", R2, "r2a", "x"),
              ("XR2B", R2, "r2a", "r2b"), ("XR2C", R2, "r2c", "r2b"), ("XR2D", R2, "r2c", "vss"),
              ("XRD_2", R2, "vss", "vss")]
 res_pitch = R2[0] + RES_GAP
-res_body_y = ring_y0 + TAP + 0.6 + 2.08 + 0.4
-res_top = res_body_y + R2[1] + 2.08 + 0.4
-p_ring_x1 = res_x0 + res_pitch * (len(res_order) - 1) + R2[0] + 1.0 + TAP
-p_ring_y1 = max(p_rows_top, res_top + 0.6) + TAP
+res_x0 = core_band.x1 + 1.5 + 2.08
+res_y0 = core_band.y0 + 0.4
+res_x1 = res_x0 + R2[1] + 2.08
+res_y1 = res_y0 + res_pitch * (len(res_order) - 1) + R2[0]
+assert res_y1 + 0.4 < core_band.y1
 
-# p ring and tap bars between the rows
+p_ring_x1 = max(max(band.x1 for band in bands) + CLEAR, res_x1 + RES_CLEAR) + TAP
+p_ring_y1 = p_rows_top + TAP
 p_ring = drawing.tap_ring(ring_x0, ring_y0, p_ring_x1, p_ring_y1, ntap=False)
-for bar_y in tap_bars:
-    drawing.tap_bar((ring_x0 + TAP, bar_y, channel_x1 + 0.4, bar_y + TAP), ntap=False)
+bar_metal = [drawing.tap_bar((ring_x0 + TAP, bar_y, p_ring_x1 - TAP, bar_y + TAP), ntap=False)
+             for bar_y in tap_bars]
+# the top rows' supply strips rise straight to the ring's top bar, in place of a bus
+for box in core_band.strip_boxes("vss"):
+    rect("met1", box[0], box[3] - 0.1, box[2], p_ring["metal"]["top"][1] + 0.1)
 
-# n region, bottom up: the pb row, the z and DAC rows, the pull-up
+# n region, bottom up: row A with the DAC's copies, row B with the pull-up
 n_ring_y0 = p_ring_y1 + RING_METAL + WELL_GAP + 0.3 + RING_METAL
 y = n_ring_y0 + TAP + ROW_GAP + 0.4
-row_a_band = next_band([(rows_x, PMOS_UNIT[1], PMOS_UNIT[0], row_a, True, "vdd")],
-                       ["pb"], ["vdd", "nb", "pb", "y", "f", "tb"], True, bar=False)
-dac_x = rows_x + row_width([(PMOS_UNIT[0], nets) for nets in row_b], PMOS_UNIT[1]) + 2.0
-row_b_band = next_band([(rows_x, PMOS_UNIT[1], PMOS_UNIT[0], row_b, True, "vdd"),
-                        (dac_x, DAC_UNIT[1], DAC_UNIT[0], [row_dac], True, "vdd")],
-                       ["z", "pb"], ["vdd", "z", "f", "idac"], True, bar=False)
-y += 1.0  # lvtn to the standard-Vt pull-up
-up_band = next_band([(rows_x, PULL_UP[1], PULL_UP[0], [row_up], False, "vdd")],
-                    ["vss"], ["vdd", "su"], True, bar=False)
+row_a_width = width_of(row_a, PMOS_UNIT[1])
+dac_x = rows_x + row_a_width + 0.8
+a_band = next_band([(rows_x, PMOS_UNIT[1], PMOS_UNIT[0], row_a, True, "vdd"),
+                    (dac_x, DAC_UNIT[1], DAC_UNIT[0], [row_dac], True, "vdd")],
+                   ["pb", "z"], ["vdd", "nb", "y", "f", "tb", "idac"], True)
+row_b_x = rows_x + (row_a_width - width_of(row_b, PMOS_UNIT[1])) / 2
+up_x = row_b_x + width_of(row_b, PMOS_UNIT[1]) + 2.0
+b_band = next_band([(row_b_x, PMOS_UNIT[1], PMOS_UNIT[0], row_b, True, "vdd"),
+                    (up_x, PULL_UP[1], PULL_UP[0], [row_up], False, "vdd")],
+                   ["z", "vss"], ["f", "su"], True)
 n_ring_y1 = y + TAP
-n_ring_x1 = channel_x1 + 0.6 + TAP
-assert max(band.x1 for band in bands) < channel_x0 - 1.0
+n_ring_x1 = p_ring_x1
+assert max(band.x1 for band in bands) + CLEAR <= n_ring_x1 - TAP
 n_ring = drawing.tap_ring(ring_x0, n_ring_y0, n_ring_x1, n_ring_y1, ntap=True)
 rect("nwell", ring_x0 - 0.3, n_ring_y0 - 0.3, n_ring_x1 + 0.3, n_ring_y1 + 0.3)
+for box in b_band.strip_boxes("vdd"):
+    rect("met1", box[0], box[3] - 0.1, box[2], n_ring["metal"]["top"][1] + 0.1)
 
 # buses: supplies to the left ring bar, signals to their trunks
-left_reach = {"vss": p_ring["metal"]["left"][0] + 0.1, "vdd": n_ring["metal"]["left"][0] + 0.1}
-reach = {net: x + TRUNK_WIDTH / 2 for net, x in trunk_x.items()}
-reach.update(left_reach)
+left_reach = {"vss": [p_ring["metal"]["left"][0] + 0.1], "vdd": [n_ring["metal"]["left"][0] + 0.1]}
+trunk_reach = {net: [x - TRUNK_WIDTH / 2, x + TRUNK_WIDTH / 2] for net, x in trunk_x.items()}
+reach = {**trunk_reach, **left_reach}
 for band in bands:
-    if band is up_band:
-        band.draw_buses({**reach, "vss": trunk_x["vss"] + TRUNK_WIDTH / 2})
-    else:
-        band.draw_buses(reach)
+    band.draw_buses({**reach, "vss": trunk_reach["vss"]} if band is b_band else reach)
     for (kind, net), bus in band.buses.items():
-        if net in left_reach and not (band is up_band and kind == "gate"):
+        if net in left_reach and not (band is b_band and kind == "gate"):
             ring = p_ring if net == "vss" else n_ring
             via("met1", ring["metal"]["left"], bus)
 
-# resistors, with one rpm over the column
+# resistors, with one rpm over the stack
 heads = {}
-for index, (name, size, bottom_net, top_net) in enumerate(res_order):
-    x = res_x0 + index * res_pitch
-    bottom, top = drawing.resistor_unit(x, res_body_y, size[0], size[1])
-    heads[name] = {"bottom": (bottom, bottom_net), "top": (top, top_net)}
-rect("rpm", res_x0 - 0.46, res_body_y - 2.08 - 0.2, res_x0 + res_pitch * (len(res_order) - 1) + R2[0] + 0.46,
-     res_top - 0.2)
+for index, (name, size, left_net, right_net) in enumerate(res_order):
+    left, right = resistor_across(res_x0, res_y0 + index * res_pitch, size)
+    heads[name] = {"left": (left, left_net), "right": (right, right_net)}
+rect("rpm", res_x0 - 2.08 - 0.2, res_y0 - 0.46, res_x1 + 0.2, res_y1 + 0.46)
 
-# series links and the ends on the ring
+# links between neighbours, with the vss ends on the ring's right bar and the dummies' left
+# ends on the tap bar below and the ring's top bar
 links = {}
+ring_right = p_ring["metal"]["right"]
 for name, ends in heads.items():
     for side, (box, net) in ends.items():
-        if net == "vss":
-            ring_bar = p_ring["metal"]["bottom"] if side == "bottom" else p_ring["metal"]["top"]
-            if side == "bottom":
-                rect("met1", box[0], ring_bar[1], box[2], box[3])
-            else:
-                rect("met1", box[0], box[1], box[2], ring_bar[3])
-        else:
+        if net != "vss":
             links.setdefault(net, []).append(box)
-for net in ("r2a", "r2b", "r2c"):
+        elif side == "right":
+            rect("met1", box[0], box[1], ring_right[2], box[3])
+        elif name == "XRD_1":
+            rect("met1", box[0], bar_metal[-1][1], box[2], box[3])
+        elif name == "XRD_2":
+            rect("met1", box[0], box[1], box[2], p_ring["metal"]["top"][3])
+        else:
+            links.setdefault("vss_left", []).append(box)
+links["vss_left"].append(heads["XRD_1"]["left"][0])
+for net in ("r2a", "r2b", "r2c", "vss_left"):
     first, second = links[net]
-    rect("met1", first[0], first[1], second[2], first[3])
+    rect("met1", min(first[0], second[0]), min(first[1], second[1]), max(first[2], second[2]),
+         max(first[3], second[3]))
 
 # x and rs on met2 to their trunks
 for net in ("x", "rs"):
     box = links[net][0]
-    bus = rect("met2", trunk_x[net] - TRUNK_WIDTH / 2, box[3] - BUS, box[2], box[3])
+    middle = (box[1] + box[3]) / 2
+    start = min(box[0], trunk_x[net] - TRUNK_WIDTH / 2)
+    bus = rect("met2", start, middle - BUS / 2, max(box[2], trunk_x[net] + TRUNK_WIDTH / 2), middle + BUS / 2)
     via("met1", box, bus)
     heads[net] = bus
 
@@ -279,6 +323,8 @@ for net in TRUNKS:
                 if bus_net == net and bus[0] < trunk_x[net] < bus[2]]
     if net in ("x", "rs"):
         touching.append(heads[net])
+    if net == "vss":
+        touching = [b_band.buses[("gate", "vss")]]
     y0 = min(bus[1] for bus in touching)
     y1 = max(bus[3] for bus in touching)
     # the three outputs leave at the bottom edge, towards the amplifier and the DAC
@@ -303,8 +349,45 @@ for net in ("itail", "iout", "idac"):
     pin("met3", net, (box[0], edge_bottom, box[2], edge_bottom + 1.0))
 pin("met1", "vdd", n_ring["metal"]["top"])
 pin("met1", "vss", p_ring["metal"]["bottom"])
-# the start-up testbench reads the core's resistor voltage
+# the start-up testbenches read the core's resistor voltage
 label("met3", "rs", trunk_boxes["rs"])
+
+
+# matching: each group's centroid from the drawn gates
+DEVICES = {("f", "f"): "MF", ("f", "iout"): "MO", ("tb", "tb"): "MTD", ("tb", "itail"): "MT",
+           ("nb", "nb"): "MN1", ("nb", "pb"): "MN2",
+           ("pb", "nb"): "MP1", ("pb", "pb"): "MP2", ("pb", "y"): "MP3", ("pb", "f"): "MP4", ("pb", "tb"): "MP5",
+           ("z", "z"): "MPV", ("z", "f"): "MPV4", ("pb", "idac"): "MDP", ("z", "idac"): "MDV"}
+PAIRS = [("MF", "MO"), ("MTD", "MT"), ("MN1", "MN2"), ("MP2", "MP1"), ("MP2", "MP3"), ("MP2", "MP4"),
+         ("MP2", "MP5"), ("MP3", "MP4"), ("MPV", "MPV4"), ("MP4", "MPV4"), ("MDP", "MDV")]
+
+
+def centroids():
+    places = {}
+    for band in bands:
+        for row in band.rows:
+            strips = {round(sx, 3): net for sx, net, _, _ in row.strips}
+            for g0, g1, gate, y0, y1 in row.gates:
+                sides = {strips.get(round(g0 - SD / 2, 3)), strips.get(round(g1 + SD / 2, 3))}
+                drains = [net for net in sides if net not in ("vss", "vdd", "rs")] or [gate]
+                name = DEVICES.get((gate, drains[0])) if len(drains) == 1 else None
+                if name:
+                    places.setdefault(name, []).append(((g0 + g1) / 2, (y0 + y1) / 2))
+    return {name: (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points), len(points))
+            for name, points in places.items()}
+
+
+def report():
+    found = centroids()
+    for name in sorted(found):
+        x, y_, count = found[name]
+        print(f"{name:5s} {count:2d} units, centroid ({x:7.2f}, {y_:6.2f}) um")
+    for first, second in PAIRS:
+        (x1, y1, _), (x2, y2, _) = found[first], found[second]
+        print(f"{second:5s} from {first:4s} {x2 - x1:+6.2f} um along, {y2 - y1:+6.2f} um across")
+    print(f"row B centre from row A centre {b_band.rows[0].centre - a_band.rows[0].centre:+.2f} um")
+
 
 if __name__ == "__main__":
     drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/preamp_bias.gds")
+    report()

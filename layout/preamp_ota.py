@@ -16,10 +16,14 @@ BIAS_TRIODE = dict(fingers=1, w=3.0, l=4.0)    # M11
 TAIL_DIODE = dict(fingers=2, w=25.5, l=2.0)    # M8
 TAIL = dict(fingers=14, w=25.5, l=2.0)         # M5
 CASCODE_FEED = dict(fingers=2, w=25.5, l=2.0)  # M12
-STAGE2 = dict(fingers=10, w=26.0, l=1.0)       # M6
+STAGE2 = dict(fingers=14, w=26.0, l=1.0)       # M6
 LOAD_DIODE = dict(fingers=1, w=18.6, l=1.0)    # M9
 LOAD = dict(fingers=14, w=97.0, l=1.0)         # M7
-CC_SIDE = 22.0                                 # Cc, cap_mim_m3_1 W = L
+CC_SIDE = 22.0                                 # Cc, two cap_mim_m3_1 halves of 22 x 11
+CC_GAP = 1.0
+SWITCH = dict(fingers=4, w=5.0, l=0.5)         # XSC
+SHORT_L = 0.5                                  # XSH, XIN, XIP
+CLAMP_W, INVERTER_NW, INVERTER_PW = 1.0, 1.0, 2.0
 
 
 drawing = Drawing("preamp_ota")
@@ -318,7 +322,9 @@ via("met1", nwell_ring["metal"]["right"], load.buses["vdd_diode"])
 
 # M6 buses
 sy = stage2.y0
-stage2_reach = [stage2_ring["metal"]["left"][0] + 0.5, stage2_ring["metal"]["right"][2] - 0.5]
+# the vss buses stop short of the right bar, where the vdd lane to the gain inverter runs
+vdd_lane = (stage2_ring["metal"]["right"][0] + 0.1, stage2_ring["metal"]["right"][2] - 0.1)
+stage2_reach = [stage2_ring["metal"]["left"][0] + 0.5, vdd_lane[0] - 0.85]
 out_x0 = nmos_ring_x1 + 0.2
 stage2.buses = {
     "vss": bus(stage2, "vss", sy + 1.5, sy + 4.3, reach=stage2_reach),
@@ -326,14 +332,13 @@ stage2.buses = {
     "vss_upper": bus(stage2, "vss", sy + 14.0, sy + 16.8, reach=stage2_reach),
     "out_upper": bus(stage2, "out", sy + 19.0, sy + 21.8, reach=[out_x0 + 0.45]),
 }
-# the shared left bar already takes the mirror's vias
-for name in ("vss", "vss_upper"):
-    via("met1", stage2_ring["metal"]["right"], stage2.buses[name])
 
-# Cc over M6: met3 plate on out, met4 plate on load_out
+# Cc over M6 in two halves: met3 plate on out, met4 plates on load_out (upper) and cc_half (lower)
 out_trunk_x0, out_trunk_x1 = out_x0, out_x0 + 1.8
-capm = (out_trunk_x1 + 0.3, stage2.y0 + 0.5)
-capm = rect("capm", capm[0], capm[1], capm[0] + CC_SIDE, capm[1] + CC_SIDE)
+cc_x0, cc_y0 = out_trunk_x1 + 0.3, stage2.y0 + 0.5
+capm_low = rect("capm", cc_x0, cc_y0, cc_x0 + CC_SIDE, cc_y0 + CC_SIDE / 2)
+capm_high = rect("capm", cc_x0, capm_low[3] + CC_GAP, cc_x0 + CC_SIDE, capm_low[3] + CC_GAP + CC_SIDE / 2)
+capm = (capm_low[0], capm_low[1], capm_high[2], capm_high[3])
 assert capm[2] <= stage2_ring_x1 + RING_METAL
 plate = rect("met3", out_trunk_x0, capm[1] - 0.2, capm[2] + 0.2, capm[3] + 0.2)
 out_top = max(box[3] for name, box in load.buses.items() if name.startswith("out"))
@@ -343,10 +348,11 @@ for name, box in load.buses.items():
         via("met2", box, trunks["out"])
 for name in ("out", "out_upper"):
     via("met2", stage2.buses[name], trunks["out"])
-rect("met4", capm[0] + 0.1, capm[1] + 0.1, capm[2] - 0.1, capm[3] - 0.1)
-cuts("via3", capm[0] + 0.2, capm[1] + 0.2, capm[2] - 0.2, capm[3] - 0.2)
+for box in (capm_low, capm_high):
+    rect("met4", box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[3] - 0.1)
+    cuts("via3", box[0] + 0.2, box[1] + 0.2, box[2] - 0.2, box[3] - 0.2)
 
-# load_out across the channel to M6's gates and the met4 plate
+# load_out across the channel to M6's gates and the upper plate
 channel = rect("met2", x_out - TRUNK / 2, channel_y0, stage2.x0 + stage2_width / 2 + 0.6, channel_y1)
 via("met2", channel, trunks["load_out"])
 stack((x_out - TRUNK / 2, channel_y0, x_out + TRUNK / 2, channel_y1), "met3", "met4")
@@ -355,6 +361,80 @@ drop = rect("met2", channel[2] - 1.2, stage2_gate[1], channel[2], channel_y1)
 via("met1", stage2_gate, drop)
 rect("met4", x_out - TRUNK / 2, channel_y0, capm[0] + CC_SIDE / 2 + 2.0, channel_y1)
 rect("met4", capm[0] + CC_SIDE / 2 - 2.0, capm[3] - 2.0, capm[0] + CC_SIDE / 2 + 2.0, channel_y1)
+
+# gain switch under M6's ring: the half's switch beside a p-tap column, then the clamp and
+# the inverter's NMOS sharing a vss strip, and the inverter's PMOS in its own n-well
+band_top = stage2_ring["metal"]["bottom"][1] - 1.7
+switch_nets = ["load_out"]
+for finger in range(SWITCH["fingers"]):
+    switch_nets += ["gain10", "cc_half" if finger % 2 == 0 else "load_out"]
+assert SWITCH["fingers"] % 2 == 0 and CLAMP_W == INVERTER_NW
+# the load_out lane keeps 0.6 um from the lower half, whose met4 is another net
+lane_x = (capm[0] - 1.6, capm[0] - 0.6)
+switch_x = lane_x[1] + 1.1
+gate_row = finger_row(
+    switch_x, band_top, SWITCH["l"],
+    [(SWITCH["w"], "tap"), (SWITCH["w"], switch_nets),
+     (CLAMP_W, ["gain10", "gain20", "vss", "gain20", "cc_half"])],
+    False, False, {"gain10": "top", "gain20": "bottom"}, align="top")
+inverter_width = width_of(["gain10", "gain20", "vdd"], SHORT_L)
+inverter_x = vdd_lane[0] + 0.1 - ISLAND_GAP - inverter_width
+inverter = finger_row(
+    inverter_x, band_top, SHORT_L, [(INVERTER_PW, ["gain10", "gain20", "vdd"]), (INVERTER_PW, "tap")],
+    True, False, {"gain20": "bottom"}, align="top")
+assert abs(SWITCH["l"] - SHORT_L) < 1e-9
+rect("nwell", inverter.x0 - 1.0, inverter.y0 - 1.6, inverter.x1 + 0.5, band_top + 0.6)
+strips = {}
+for row in (gate_row, inverter):
+    for net, box in row.strip_boxes:
+        strips.setdefault((row is inverter, net), []).append(box)
+
+# p-tap column up to the ring's bottom bar
+tap_column = gate_row.tap_metal[0]
+rect("met1", tap_column[0], tap_column[3], tap_column[2], stage2_ring["metal"]["bottom"][1] + 0.1)
+
+# load_out and cc_half buses over the switch; load_out reaches the channel on met4 beside Cc
+switch_bottom = band_top - SWITCH["w"]
+gate_row.buses = {
+    "load_out": bus(gate_row, "load_out", switch_bottom + 0.4, band_top - 1.6, reach=[sum(lane_x) / 2]),
+    "cc_half": bus(gate_row, "cc_half", band_top - 0.95, band_top - 0.05),
+}
+stack((lane_x[0], gate_row.buses["load_out"][1], lane_x[1], gate_row.buses["load_out"][3]), "met2", "met4")
+rect("met4", lane_x[0], gate_row.buses["load_out"][1], lane_x[1], channel_y1)
+riser_x = (switch_x + TAP + ISLAND_GAP + 1.0, switch_x + TAP + ISLAND_GAP + 2.0)
+stack((riser_x[0], gate_row.buses["cc_half"][1], riser_x[1], gate_row.buses["cc_half"][3]), "met2", "met4")
+rect("met4", riser_x[0], gate_row.buses["cc_half"][1], riser_x[1], capm_low[1] + 0.5)
+
+# gain10 from the inverter's drains to the switch gates
+switch_gate = strap(gate_row, "gain10", "top")
+nmos_out = strips[(False, "gain10")][-1]
+pmos_out = strips[(True, "gain10")][0]
+for box in (nmos_out, pmos_out):
+    rect("met1", box[0], box[1], box[2], switch_gate[3])
+rect("met1", switch_gate[2] - 0.1, switch_gate[1], nmos_out[2], switch_gate[3])
+gain10_wire = rect("met2", nmos_out[0], switch_gate[1], pmos_out[2], switch_gate[3])
+for box in (nmos_out, pmos_out):
+    via("met1", (box[0], switch_gate[1], box[2], switch_gate[3]), gain10_wire)
+
+# the shared vss strip up to the ring, the PMOS source across to its tap, the tap to the vdd lane
+vss_strip = strips[(False, "vss")][0]
+rect("met1", vss_strip[0], vss_strip[3], vss_strip[2], stage2_ring["metal"]["bottom"][1] + 0.1)
+vdd_strip = strips[(True, "vdd")][0]
+rect("met1", vdd_strip[2] - 0.1, vdd_strip[1], inverter.tap_metal[0][0] + 0.1, vdd_strip[3])
+vdd_wire = rect("met2", vdd_lane[0], inverter.y0, vdd_lane[1], nwell_ring["metal"]["right"][1] + 3.0)
+via("met1", inverter.tap_metal[0], vdd_wire)
+via("met1", nwell_ring["metal"]["right"], vdd_wire)
+
+# gain20 across both gate straps and down to the cell's bottom edge
+clamp_gate = strap(gate_row, "gain20", "bottom")
+pmos_gate = strap(inverter, "gain20", "bottom")
+gain20_wire = rect("met2", clamp_gate[0], pmos_gate[1], pmos_gate[2], clamp_gate[3])
+for box in (clamp_gate, pmos_gate):
+    via("met1", box, gain20_wire)
+cell_bottom = switch_bottom - 0.8
+gain20_x = (inverter.x0 + clamp_gate[2]) / 2
+gain20_drop = rect("met2", gain20_x - 0.5, cell_bottom, gain20_x + 0.5, gain20_wire[3])
+gain20_pin = (gain20_drop[0], cell_bottom, gain20_drop[2], cell_bottom + 0.6)
 
 # supply straps on met3 over the right-hand bars, sized for 1 mA, so that M7's and M6's
 # currents reach the cell's edge without running along the 1.2 um ring bars
@@ -368,6 +448,9 @@ for box in vdd_buses:
     via("met2", box, vdd_strap)
 for name in ("vss", "vss_upper"):
     via("met2", stage2.buses[name], vss_strap)
+# With the buses off the right bar, this stack is the rings' only tie to the vss strap.
+ring_corner = stage2_ring["metal"]["bottom"]
+stack((supply_x0 + 0.05, ring_corner[1], vdd_lane[0] - 0.4, ring_corner[3]), "met1", "met3")
 
 # labels
 label("met3", "vdd", vdd_strap)
@@ -380,6 +463,9 @@ label("met1", "iout", strap(load, "iout", "top"))
 label("met3", "load_diode", trunks["load_diode"])
 label("met2", "load_out", channel)
 label("met3", "tail", trunks["tail"])
+drawing.pin("met2", "gain20", gain20_pin)
+label("met2", "cc_half", gate_row.buses["cc_half"])
+label("met2", "gain10", gain10_wire)
 
 if __name__ == "__main__":
     drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/preamp_ota.gds")

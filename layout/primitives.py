@@ -102,7 +102,7 @@ class Drawing:
         library = gdstk.read_gds(path)
         child = library.top_level()[0]
         if mirror:
-            reference = gdstk.Reference(child, (x, y), rotation=math.pi * (turn / 2 + 1), x_reflection=True)
+            reference = gdstk.Reference(child, (x, y), rotation=math.pi * ((turn / 2 + 1) % 2), x_reflection=True)
         else:
             reference = gdstk.Reference(child, (x, y), rotation=math.pi * turn / 2)
         self.cell.add(reference)

@@ -14,6 +14,10 @@ from model.preamp import ModelError
 from trim.procedure import TrimError, offset_uv
 
 LEVELS = [round(0.40 + 0.01*k, 2) for k in range(11)]
+LEVELS_G20 = [round(0.425 + 0.005*k, 3) for k in range(11)]
+REF = {10: 0.40, 20: 0.426316}
+MILLER_AT = 1e6
+PROBE_CURRENT = 1e-6
 REST_INPUT = 0.45
 TESTER_INPUTS = (0.44, 0.45, 0.46)
 REST_OUTPUT = 0.90
@@ -66,33 +70,40 @@ def deck(title, header, netlist, vdd, circuit, control):
     return "\n".join(lines) + "\n"
 
 
-def strap_ohm(path=WIRING):
-    """The macro's own reference path, which the benches add to the port's 1 ohm."""
+def strap_ohm(path=WIRING, name="strap_ohm"):
+    """The macro's own reference path at one tap, which the benches add to the port's 1 ohm."""
     try:
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    match = re.search(r"^\.param strap_ohm\s*=\s*([0-9.eE+-]+)\s*$", text, flags=re.M)
+    match = re.search(rf"^\.param {name}\s*=\s*([0-9.eE+-]+)\s*$", text, flags=re.M)
     if not match:
-        raise BenchError(f"no strap_ohm parameter in {path}")
+        raise BenchError(f"no {name} parameter in {path}")
     return float(match.group(1))
+
+
+def reference_ohm(tap):
+    return REF_PORT_OHM + strap_ohm(name="strap_ohm" if tap == 10 else "strap_ohm_g20")
+
+
+def mode_pins(tap, vdd):
+    return [f"vgain20 gain20 0 {vdd if tap == 20 else 0}", f"vref ref_source 0 {REF[tap]}"]
 
 
 # amplifier block
 
-def amplifier(bias, load_sink, holds=None):
+def amplifier(bias, load_sink, vdd, tap=10, holds=None):
     """Amplifier block alone on ideal bias currents, the divider as its load, the loop closed for DC only."""
-    lines = [
+    lines = mode_pins(tap, vdd) + [
         f"vsource source 0 dc {REST_INPUT} ac 0",
         "rsource source inp 1k",
-        "vref ref_source 0 0.40",
-        f"rref ref_source ref {REF_PORT_OHM + strap_ohm()}",
-        "xota vdd 0 inp inn out itail iout load_diode load_out preamp_ota",
+        f"rref ref_source ref {reference_ohm(tap)}",
+        "xota vdd 0 inp inn out itail iout load_diode load_out gain20 preamp_ota",
         f"iitail itail 0 {bias['itail']:.9g}",
         f"iiout iout 0 {bias['iout']:.9g}",
         f"iload_diode load_diode 0 {load_sink:.9g}",
         f"iload_out load_out 0 {load_sink:.9g}",
-        "xdivider out fb ref 0 preamp_divider",
+        "xdivider vdd 0 out fb ref gain20 preamp_divider",
         f"lloop fb inn {LOOP_HENRY:g}",
         f"cloop inn 0 {LOOP_FARAD:g}",
     ]
@@ -109,9 +120,9 @@ def rest_control():
     return control
 
 
-def levels_control():
+def levels_control(levels=LEVELS):
     control = rest_control() + ["alter vsource acmag = 1"]
-    for level in LEVELS:
+    for level in levels:
         control += [
             f"alter vsource dc = {level}",
             "op",
@@ -140,6 +151,17 @@ def small_signal_control():
         "ac lin 1 1 1",
         "let mirror_gm = mag(i(vhold_load_out))/mag(v(load_diode))",
         'echo "gm3 $&mirror_gm"',
+    ]
+
+
+def miller_control():
+    """Capacitance from out to the held load_out: Cc in use, with M6's overlap."""
+    return [
+        "op",
+        "alter vhold_out acmag = 1",
+        f"ac lin 1 {MILLER_AT:g} {MILLER_AT:g}",
+        f"let miller = abs(imag(i(vhold_load_out)))/(2*pi*{MILLER_AT:g})",
+        'echo "miller $&miller"',
     ]
 
 
@@ -223,39 +245,68 @@ def units_control():
 
 
 def divider_circuit():
+    """The divider from its pins alone: out and ref held, inn open or fed a probe current."""
     return [
-        "xdc dc_out dc_fb dc_ref 0 preamp_divider",
-        f"vdc_out dc_out 0 {REST_OUTPUT}",
-        f"vdc_fb dc_fb 0 {REST_INPUT}",
-        "vdc_ref dc_ref 0 0.40",
-        "xnoisy noisy_out noisy_fb noisy_ref 0 preamp_divider",
-        f"vnoisy_out noisy_out 0 dc {REST_OUTPUT} ac 1",
-        "vnoisy_ref noisy_ref 0 0.40",
+        "vgain20 gain20 0 0",
+        "xdc vdd 0 dc_out dc_inn dc_ref gain20 preamp_divider",
+        f"vdc_out dc_out 0 dc {REST_OUTPUT} ac 1",
+        f"vdc_ref dc_ref 0 {REF[10]}",
+        "iprobe 0 dc_inn 0",
     ]
 
 
-def divider_control():
-    return [
-        "op",
-        f"let rf = abs(({REST_OUTPUT} - {REST_INPUT})/i(vdc_out))",
-        f"let rg = abs(({REST_INPUT} - 0.40)/i(vdc_ref))",
-        'echo "divider $&rf $&rg"',
-        f"noise v(noisy_fb) vnoisy_out {NOISE_SWEEP}",
-        "setplot previous",
-        "write divider.raw",
-    ]
+def divider_control(vdd):
+    # With no current at inn it sits at its tap, so the ratios give each part of the string;
+    # a probe current then reads the tap's source resistance with the switch in series.
+    control = []
+    for tap in (10, 20):
+        control += [
+            f"alter vgain20 dc = {vdd if tap == 20 else 0}",
+            "alter iprobe dc = 0",
+            "op",
+            "let total = abs((v(dc_out) - v(dc_ref))/i(vdc_out))",
+            "let ratio = (v(dc_inn) - v(dc_ref))/(v(dc_out) - v(dc_ref))",
+            "let open = v(dc_inn)",
+            "set total = $&total",
+            "set ratio = $&ratio",
+            "set open = $&open",
+            f"alter iprobe dc = {PROBE_CURRENT:g}",
+            "op",
+            f"let source = (v(dc_inn) - $open)/{PROBE_CURRENT:g}",
+            f'echo "divider {tap} $total $ratio $&source"',
+        ]
+    control += ["alter vgain20 dc = 0", "alter iprobe dc = 0",
+                f"noise v(dc_inn) vdc_out {NOISE_SWEEP}", "setplot previous", "write divider.raw"]
+    return control
+
+
+def divider_parts(rows):
+    """Rf, Rm, Rg and each switch's resistance from the two taps' ratio and source resistance."""
+    found = {int(tap): (total, ratio, source) for tap, total, ratio, source in rows}
+    if sorted(found) != [10, 20]:
+        raise BenchError("divider figures missing for a tap")
+    total = found[10][0]
+    below10, below20 = found[10][1]*total, found[20][1]*total
+    if not 0 < below20 < below10 < total:
+        raise BenchError(f"divider taps out of order: {below20:.2f}, {below10:.2f} of {total:.2f} ohm")
+    parts = {"rf": total - below10, "rm": below10 - below20, "rg": below20}
+    for tap, below in ((10, below10), (20, below20)):
+        thevenin = below*(total - below)/total
+        parts["ron" if tap == 10 else "ron_g20"] = found[tap][2] - thevenin
+    if not min(parts.values()) > 0:
+        raise BenchError(f"divider parts not all positive: {parts}")
+    return parts
 
 
 # whole macro, the reference the model is compared with
 
 def macro_circuit(top, vdd):
-    return [f".include {top}", f".include {WIRING.resolve()}"] + trim_pins(preamp.MID_CODE, vdd) + [
+    return [f".include {top}", f".include {WIRING.resolve()}"] + trim_pins(preamp.MID_CODE, vdd) + mode_pins(10, vdd) + [
         f"vsource source 0 dc {REST_INPUT} ac 1",
         "rsource source inp 1k noisy=0",
-        "vref ref_source 0 0.40",
-        f"rref ref_source ref {{{REF_PORT_OHM} + strap_ohm}} noisy=0",
-        "xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 preamp",
-        "xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring",
+        f"rref ref_source ref {reference_ohm(10)} noisy=0",
+        "xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 gain20 preamp",
+        "xwiring 0 inp xdut.inn out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref gain20 preamp_wiring",
         "cload out 0 5p",
     ]
 
@@ -268,6 +319,13 @@ def macro_control(vdd):
         for index, level in enumerate(LEVELS):
             control += [f"let point = v(out)[{index}]", f'echo "macro {code} {level} $&point"']
     control += [f"noise v(out) vsource {NOISE_SWEEP}", "setplot previous", "write macro_noise.raw"]
+
+    # gain 20 at the mid code
+    control += [f"alter vgain20 dc = {vdd}", f"alter vref dc = {REF[20]}", f"alter rref = {reference_ohm(20)}",
+                f"dc vsource {LEVELS_G20[0]} {LEVELS_G20[-1]} 0.005"]
+    for index, level in enumerate(LEVELS_G20):
+        control += [f"let point = v(out)[{index}]", f'echo "macro_g20 {level} $&point"']
+    control += [f"noise v(out) vsource {NOISE_SWEEP}", "setplot previous", "write macro_noise_g20.raw"]
     return control
 
 
@@ -335,18 +393,18 @@ def dac_sinks(text):
     return sinks
 
 
-def open_loop_levels(text):
+def open_loop_levels(text, levels=LEVELS):
     """[(Vout, A), ...] from the amplifier deck, checked to be open-loop, positive and real."""
     outputs = {row[0]: row[1] for row in records(text, "level", 2)}
     open_loop = {row[0]: row[1:] for row in records(text, "open_loop", 4)}
-    if sorted(outputs) != LEVELS or sorted(open_loop) != LEVELS:
+    if sorted(outputs) != levels or sorted(open_loop) != levels:
         raise BenchError("levels missing from the amplifier run")
     for level, (real, imag, leak) in open_loop.items():
         if not real > 0 or abs(imag) > 0.05*real:
             raise BenchError(f"open-loop gain at input {level} V is not a positive real number: {real} {imag}")
         if not leak < AC_GROUND_LEAK:
             raise BenchError(f"inn is not an AC ground at input {level} V: {leak:g} of the input")
-    return outputs, [[outputs[level], open_loop[level][0]] for level in LEVELS]
+    return outputs, [[outputs[level], open_loop[level][0]] for level in levels]
 
 
 def at(vectors, name, frequency):
@@ -419,7 +477,7 @@ def main():
         # pin voltages on design currents: amplifier pins and the DAC's diode
         nominal_sink = NOMINAL_IDAC*DAC_SINKS/DAC_DIODES/2
         nominal = rest_voltages(simulate("amplifier_nominal", "amplifier pins on design currents",
-                                         amplifier(NOMINAL_BIAS, nominal_sink), rest_control()))
+                                         amplifier(NOMINAL_BIAS, nominal_sink, vdd), rest_control()))
         loads = {node: nominal[node] for node in ("load_diode", "load_out")}
         text = simulate("dac_nominal", "DAC pin on its design current",
                         dac_circuit(NOMINAL_IDAC, loads, vdd), dac_pin_control())
@@ -443,16 +501,26 @@ def main():
         dac_noise = spectrum(read_raw(work/"dac.raw"), "onoise_spectrum", SENSE_OHM)
 
         # amplifier alone on the bias block's currents, balanced DAC loads: rest, levels, A(Vout), offset
-        text = simulate("levels", "amplifier levels", amplifier(bias, dac_total/2), levels_control())
+        text = simulate("levels", "amplifier levels", amplifier(bias, dac_total/2, vdd), levels_control())
         rest = rest_voltages(text)
         outputs, levels = open_loop_levels(text)
         amplifier_offset = tester_offset({v: outputs[v] for v in TESTER_INPUTS})
+        text = simulate("levels_g20", "amplifier levels at gain 20", amplifier(bias, dac_total/2, vdd, tap=20),
+                        levels_control(LEVELS_G20))
+        _, levels_g20 = open_loop_levels(text, LEVELS_G20)
 
         # the same, load nodes held: gm1 and gm3
         holds = {"load_diode": rest["load_diode"], "load_out": rest["load_out"]}
-        text = simulate("small_signal", "gm1 and gm3", amplifier(bias, dac_total/2, holds), small_signal_control())
+        text = simulate("small_signal", "gm1 and gm3", amplifier(bias, dac_total/2, vdd, holds=holds),
+                        small_signal_control())
         gm1, gm3 = single(text, "gm1"), single(text, "gm3")
         common_share = single(text, "gm1_common_share")
+
+        # Miller capacitance in use at each gain, out driven and load_out held
+        holds = {"load_out": rest["load_out"], "out": rest["out"]}
+        miller = {tap: single(simulate(f"miller_g{tap}", f"Miller capacitance at gain {tap}",
+                                       amplifier(bias, dac_total/2, vdd, tap=tap, holds=holds), miller_control()),
+                              "miller") for tap in (10, 20)}
 
         # one pair unit and one mirror unit at the amplifier's own bias
         simulate("units", "unit noise", units_circuit(rest), units_control())
@@ -460,8 +528,8 @@ def main():
         mirror_unit = unit_parameters(read_raw(work/"mirror_unit.raw"), "xmirror", temperature_k)
 
         # divider block
-        text = simulate("divider", "divider", divider_circuit(), divider_control())
-        rf, rg = records(text, "divider", 2)[0]
+        text = simulate("divider", "divider", divider_circuit(), divider_control(vdd))
+        divider = divider_parts(records(text, "divider", 4))
         divider_noise = at(read_raw(work/"divider.raw"), "onoise_spectrum", THERMAL_AT)
 
         # whole macro on transistors
@@ -469,7 +537,9 @@ def main():
         macro = {}
         for code, level, value in records(text, "macro", 3):
             macro.setdefault(int(code), {})[level] = value
+        macro_g20 = {level: value for level, value in records(text, "macro_g20", 2)}
         macro_noise = read_raw(work/"macro_noise.raw")
+        macro_noise_g20 = read_raw(work/"macro_noise_g20.raw")
     except (BenchError, RawError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -483,11 +553,14 @@ def main():
         "gm3": gm3,
         "pair_unit": pair_unit,
         "mirror_unit": mirror_unit,
-        "divider": {"rf": rf, "rg": rg, "rref": REF_PORT_OHM + strap_ohm()},
+        "divider": {**divider, "rref": reference_ohm(10), "rref_g20": reference_ohm(20)},
+        "miller": miller[10],
+        "miller_g20": miller[20],
         "unit_current": unit_current,
         "dac": {"imbalance": imbalance, "total": dac_total, "noise": dac_noise},
         "amplifier_offset": amplifier_offset,
         "levels": levels,
+        "levels_g20": levels_g20,
     }
     (work/"model_parameters.json").write_text(json.dumps(p, indent=1) + "\n")
 
@@ -495,6 +568,8 @@ def main():
         p = preamp.check(json.loads(json.dumps(p)))
         transistor_gain = (macro[preamp.MID_CODE][LEVELS[-1]] - macro[preamp.MID_CODE][LEVELS[0]])/(LEVELS[-1] - LEVELS[0])
         model_gain = preamp.gain(p)
+        transistor_gain_g20 = (macro_g20[LEVELS_G20[-1]] - macro_g20[LEVELS_G20[0]])/(LEVELS_G20[-1] - LEVELS_G20[0])
+        model_gain_g20 = preamp.gain(p, tap=20)
         transistor_offsets = {code: tester_offset(macro[code]) for code in macro}
         transistor_step = (transistor_offsets[31] - transistor_offsets[0])/31
         model_offset = preamp.offset_mid(p)
@@ -504,7 +579,11 @@ def main():
             model_en = preamp.noise_density(p, frequency)
             transistor_en = at(macro_noise, "inoise_spectrum", frequency)
             figures[label] = (model_en, transistor_en, preamp.error_pct(model_en, transistor_en))
+            model_en = preamp.noise_density(p, frequency, tap=20)
+            transistor_en = at(macro_noise_g20, "inoise_spectrum", frequency)
+            figures[label + "_g20"] = (model_en, transistor_en, preamp.error_pct(model_en, transistor_en))
         terms = preamp.noise_terms(p, THERMAL_AT)
+        terms_g20 = preamp.noise_terms(p, THERMAL_AT, tap=20)
     except (ModelError, BenchError, KeyError, ZeroDivisionError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -512,6 +591,8 @@ def main():
     # the macro's own figures go beside the parameters for the records' comparison columns
     p["whole_macro"] = {
         "gain": transistor_gain,
+        "gain_g20": transistor_gain_g20,
+        "noise_100k_g20": figures["100k_g20"][1],
         "step": transistor_step,
         "offset_mid": transistor_offsets[preamp.MID_CODE],
         "noise_1k": figures["1k"][1],
@@ -530,7 +611,22 @@ def main():
         print(f"noise_{name}_100k_nv = {math.sqrt(value)*1e9:.3f}")
     print(f"gain_model = {model_gain:.5f}")
     print(f"gain_transistor = {transistor_gain:.5f}")
-    print(f"gain_ideal = {preamp.ideal_gain(rf, rg, REF_PORT_OHM + strap_ohm()):.5f}")
+    print(f"gain_ideal = {preamp.ideal_gain(*preamp.tap_split(p['divider'], 10)[:3]):.5f}")
+
+    # gain 20
+    print(f"noise_error_pct_g20 = {figures['100k_g20'][2]:.3f}")
+    print(f"gain_agreement_pct_g20 = {preamp.error_pct(model_gain_g20, transistor_gain_g20):.4f}")
+    print(f"noise_model_100k_nv_g20 = {figures['100k_g20'][0]*1e9:.3f}")
+    print(f"noise_transistor_100k_nv_g20 = {figures['100k_g20'][1]*1e9:.3f}")
+    print(f"noise_error_1k_pct_g20 = {figures['1k_g20'][2]:.3f}")
+    for name, value in terms_g20.items():
+        print(f"noise_{name}_100k_nv_g20 = {math.sqrt(value)*1e9:.3f}")
+    print(f"gain_model_g20 = {model_gain_g20:.5f}")
+    print(f"gain_transistor_g20 = {transistor_gain_g20:.5f}")
+    print(f"gain_ideal_g20 = {preamp.ideal_gain(*preamp.tap_split(p['divider'], 20)[:3]):.5f}")
+    for tap, suffix in ((10, ""), (20, "_g20")):
+        print(f"miller_pf{suffix} = {p['miller' + suffix]*1e12:.4f}")
+        print(f"crossover_model_mhz{suffix} = {preamp.loop_crossover(p, tap)/1e6:.3f}")
     print(f"open_loop_rest_db = {20*math.log10(levels[5][1]):.2f}")
     print(f"open_loop_top_db = {20*math.log10(levels[-1][1]):.2f}")
     print(f"step_model_uv = {preamp.step(p)*1e6:.2f}")
@@ -554,8 +650,8 @@ def main():
     print(f"af_pair = {pair_unit['af']:.4f}")
     print(f"af_mirror = {mirror_unit['af']:.4f}")
     print(f"unit_current_na = {unit_current*1e9:.3f}")
-    print(f"rf_ohm = {rf:.3f}")
-    print(f"rg_ohm = {rg:.4f}")
+    for part in ("rf", "rm", "rg", "ron", "ron_g20"):
+        print(f"{part}_ohm = {divider[part]:.4f}")
     print(f"divider_sim_100k_nv = {divider_noise*1e9:.4f}")
     return 0
 

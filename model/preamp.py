@@ -45,6 +45,24 @@ def end_point_gain(rf, rg, rref, levels):
     return (levels[-1][0] - levels[0][0])/input_span
 
 
+def tap_split(divider, tap):
+    """(Rf, Rg, Rref, Ron) seen from the tap in use.
+
+    The divider is Rf from out to tap10, Rm from tap10 to tap20 and Rg from tap20 to ref.
+    Gain 10 takes tap10, so Rm joins Rg below it; gain 20 takes tap20, so Rm joins Rf.
+    """
+    if tap == 10:
+        return divider["rf"], divider["rm"] + divider["rg"], divider["rref"], divider["ron"]
+    if tap == 20:
+        return divider["rf"] + divider["rm"], divider["rg"], divider["rref_g20"], divider["ron_g20"]
+    raise ModelError(f"no tap for gain {tap}")
+
+
+def crossover(rf, rg, rref, gm1, miller):
+    """Loop crossover beta gm1/(2 pi Cc), with the Miller capacitance in use at that gain."""
+    return feedback_factor(rf, rg, rref)*gm1/(2*math.pi*miller)
+
+
 def gain_error_pct(rf, rg, rref, a):
     """Shortfall of G from the divider's ideal gain, in percent."""
     return 100*(1 - closed_loop_gain(rf, rg, rref, a)/ideal_gain(rf, rg, rref))
@@ -97,23 +115,23 @@ def device_noise(gm, unit, temperature_k, frequency):
     return thermal + flicker
 
 
-def noise_terms(p, frequency):
+def noise_terms(p, frequency, tap=10):
     """Each term of en^2 at one frequency, in V^2/Hz."""
     temperature_k = p["temp_c"] + 273.15
     gm1, gm3 = p["gm1"], p["gm3"]
-    divider = p["divider"]
-    parallel = divider["rf"]*divider["rg"]/(divider["rf"] + divider["rg"])
+    rf, rg, _, ron = tap_split(p["divider"], tap)
     return {
         "pair": 2*device_noise(gm1, p["pair_unit"], temperature_k, frequency),
         "mirror": 2*(gm3/gm1)**2*device_noise(gm3, p["mirror_unit"], temperature_k, frequency),
-        "divider": 4*BOLTZMANN*temperature_k*parallel,
+        "divider": 4*BOLTZMANN*temperature_k*rf*rg/(rf + rg),
+        "switch": 4*BOLTZMANN*temperature_k*ron,
         "dac": (interpolate_log(p["dac"]["noise"], frequency)/gm1)**2,
     }
 
 
-def noise_density(p, frequency, leave_out=()):
+def noise_density(p, frequency, leave_out=(), tap=10):
     """Input noise density in V/rtHz, optionally without some terms."""
-    terms = noise_terms(p, frequency)
+    terms = noise_terms(p, frequency, tap)
     return math.sqrt(sum(value for name, value in terms.items() if name not in leave_out))
 
 
@@ -135,9 +153,9 @@ def error_pct(model, reference):
 
 # parameter record
 
-POSITIVE = ("gm1", "gm3", "unit_current")
+POSITIVE = ("gm1", "gm3", "unit_current", "miller", "miller_g20")
 UNIT_KEYS = ("gm", "gamma", "kf", "af")
-DIVIDER_KEYS = ("rf", "rg", "rref")
+DIVIDER_KEYS = ("rf", "rm", "rg", "rref", "rref_g20", "ron", "ron_g20")
 BIAS_KEYS = ("itail", "iout", "idac")
 
 
@@ -171,8 +189,8 @@ def check(p):
     for key in DIVIDER_KEYS:
         _number(p.get("divider"), key, "divider")
 
-    for name, minimum in (("levels", 2), ("noise", 2)):
-        table = p.get("levels") if name == "levels" else (p.get("dac") or {}).get("noise")
+    for name, minimum in (("levels", 2), ("levels_g20", 2), ("noise", 2)):
+        table = p.get(name) if name.startswith("levels") else (p.get("dac") or {}).get("noise")
         if not isinstance(table, list) or len(table) < minimum:
             raise ModelError(f"{name}: expected a list of at least {minimum} pairs")
         for row in table:
@@ -199,9 +217,15 @@ def load(path):
     return check(record)
 
 
-def gain(p):
-    d = p["divider"]
-    return end_point_gain(d["rf"], d["rg"], d["rref"], [tuple(row) for row in p["levels"]])
+def gain(p, tap=10):
+    rf, rg, rref, _ = tap_split(p["divider"], tap)
+    levels = p["levels"] if tap == 10 else p["levels_g20"]
+    return end_point_gain(rf, rg, rref, [tuple(row) for row in levels])
+
+
+def loop_crossover(p, tap=10):
+    rf, rg, rref, _ = tap_split(p["divider"], tap)
+    return crossover(rf, rg, rref, p["gm1"], p["miller"] if tap == 10 else p["miller_g20"])
 
 
 def step(p):

@@ -36,11 +36,11 @@ def open_loop_at(levels, vout):
 
 def swing_gain(p):
     """Incremental gain, input level and departure from the end-point line over the swing."""
-    d = p["divider"]
+    rf, rg, rref, _ = preamp.tap_split(p["divider"], 10)
     low, high = p["levels"][0][0], p["levels"][-1][0]
     count = round((high - low)/SWING_STEP)
     outputs = [low + k*(high - low)/count for k in range(count + 1)]
-    gains = [preamp.closed_loop_gain(d["rf"], d["rg"], d["rref"], open_loop_at(p["levels"], v)) for v in outputs]
+    gains = [preamp.closed_loop_gain(rf, rg, rref, open_loop_at(p["levels"], v)) for v in outputs]
 
     # input level by trapezoids of dVin = dVout/G
     inputs = [0.0]
@@ -118,8 +118,7 @@ def gain_record(records):
     ]
     for name, p in records:
         outputs, gains, end_point, departures = swing_gain(p)
-        d = p["divider"]
-        ideal = preamp.ideal_gain(d["rf"], d["rg"], d["rref"])
+        ideal = preamp.ideal_gain(*preamp.tap_split(p["divider"], 10)[:3])
         low = min(range(len(gains)), key=gains.__getitem__)
         worst = max(departures, key=abs)
         lines.append(f"| {name} | {end_point:.4f} | {whole_macro(p, 'gain'):.4f} | {100*(1 - end_point/ideal):.3f} | "

@@ -25,7 +25,9 @@ def test_figures_read_from_a_run_log(tmp_path):
 
 @pytest.mark.parametrize("name, wanted", [("run_ok.log", ("fall_settle_1mv_ns",)),
                                           ("run_twice.log", ("small_settle_1mv_ns",)),
-                                          ("run_nan.log", ("small_settle_1mv_ns",))])
+                                          ("run_nan.log", ("small_settle_1mv_ns",)),
+                                          ("run_negative.log", ("small_settle_1mv_ns",)),
+                                          ("run_never_left.log", ("small_settle_1mv_ns",))])
 def test_missing_repeated_or_garbled_figure_fails(tmp_path, name, wanted):
     with pytest.raises(GatherError):
         figures(run(tmp_path, name), wanted)

@@ -23,9 +23,11 @@ def flat_record(density):
         "temp_c": 300 - 273.15, "gm1": 1e-3, "gm3": 0.5e-3, "unit_current": 40e-9, "amplifier_offset": 0.0,
         "bias": {"itail": 10e-6, "iout": 10e-6, "idac": 1e-6},
         "pair_unit": dict(unit), "mirror_unit": dict(unit),
-        "divider": {"rf": 1800.0, "rg": 200.0, "rref": 1.0},
+        "divider": {"rf": 1800.0, "rm": 100.0, "rg": 100.0, "rref": 1.0, "rref_g20": 1.0, "ron": 50.0, "ron_g20": 40.0},
         "dac": {"imbalance": 0.0, "total": 1.24e-6, "noise": [[1.0, density], [1e7, density]]},
         "levels": [[0.4, 1000.0], [1.4, 1000.0]],
+        "levels_g20": [[0.4, 1000.0], [1.4, 1000.0]],
+        "miller": 1e-12, "miller_g20": 0.5e-12,
     }
 
 
@@ -67,10 +69,33 @@ def test_one_level_is_refused():
         preamp.end_point_gain(1800, 200, 1, [(0.9, 2000.0)])
 
 
+def test_each_tap_splits_the_string():
+    divider = flat_record(0.0)["divider"]
+    assert preamp.tap_split(divider, 10) == (1800.0, 200.0, 1.0, 50.0)
+    assert preamp.tap_split(divider, 20) == (1900.0, 100.0, 1.0, 40.0)
+    # 1 + 1800/201 and 1 + 1900/101
+    assert preamp.ideal_gain(*preamp.tap_split(divider, 20)[:3]) == pytest.approx(19.811881, rel=1e-6)
+    with pytest.raises(ModelError):
+        preamp.tap_split(divider, 15)
+
+
+def test_gain_20_uses_its_own_levels():
+    p = flat_record(2e-12)
+    p["levels_g20"] = [[0.4, 500.0], [1.4, 500.0]]
+    assert preamp.gain(p, tap=20) == pytest.approx(preamp.closed_loop_gain(1900, 100, 1, 500.0), rel=1e-12)
+    assert preamp.gain(p) == pytest.approx(preamp.closed_loop_gain(1800, 200, 1, 1000.0), rel=1e-12)
+
+
+def test_crossover_holds_when_cc_halves_with_beta():
+    p = flat_record(2e-12)
+    # beta 201/2001 at 1 mS and 1 pF: 15.99 MHz; beta 101/2001 at 0.5 pF is about the same
+    assert preamp.loop_crossover(p) == pytest.approx(201/2001*1e-3/(2*math.pi*1e-12), rel=1e-9)
+    assert preamp.loop_crossover(p, tap=20)/preamp.loop_crossover(p) == pytest.approx(101/201*2, rel=1e-9)
+
+
 def test_halved_open_loop_gain_moves_the_gain_row():
     p = preamp.load(CASES/"tt.json")
-    d = p["divider"]
-    ideal = preamp.ideal_gain(d["rf"], d["rg"], d["rref"])
+    ideal = preamp.ideal_gain(*preamp.tap_split(p["divider"], 10)[:3])
     gain = preamp.gain(p)
     halved = preamp.gain(dict(p, levels=[[vout, a/2] for vout, a in p["levels"]]))
     transistor = p["whole_macro"]["gain"]
@@ -136,9 +161,15 @@ def test_terms_by_hand():
     assert terms["pair"] == pytest.approx(2*KT_300/1e-3)
     # gm3/gm1 = 0.5 refers the mirror by a quarter
     assert terms["mirror"] == pytest.approx(2*0.25*KT_300/0.5e-3)
-    # Rf || Rg = 180 ohm
+    # Rf || Rg = 180 ohm, and the switch's 50 ohm in series with it
     assert terms["divider"] == pytest.approx(KT_300*180)
     assert math.sqrt(terms["divider"]) == pytest.approx(1.7262e-9, rel=1e-4)
+    assert terms["switch"] == pytest.approx(KT_300*50)
+    # gain 20: 1900 || 100 = 95 ohm and the other switch's 40
+    terms_g20 = preamp.noise_terms(p, 1e5, tap=20)
+    assert terms_g20["divider"] == pytest.approx(KT_300*95)
+    assert terms_g20["switch"] == pytest.approx(KT_300*40)
+    assert terms_g20["pair"] == terms["pair"]
     # 2 pA/rtHz over 1 mS is 2 nV/rtHz
     assert terms["dac"] == pytest.approx(4e-18)
     assert preamp.noise_density(p, 1e5) == pytest.approx(math.sqrt(sum(terms.values())))
@@ -161,12 +192,13 @@ def test_interpolation_on_log_axes():
 
 def test_typical_record():
     p = preamp.load(CASES/"tt.json")
-    # the model bench printed 13.988 nV, 40.694 nV, 9.91403, 195.15 uV and -84.19 uV for this record
-    assert preamp.noise_density(p, 100e3) == pytest.approx(13.988e-9, rel=1e-3)
-    assert preamp.noise_density(p, 1e3) == pytest.approx(40.694e-9, rel=1e-3)
-    assert preamp.gain(p) == pytest.approx(9.91403, rel=1e-5)
-    assert preamp.step(p) == pytest.approx(195.15e-6, rel=1e-4)
-    assert preamp.offset_mid(p) == pytest.approx(-84.19e-6, rel=1e-3)
+    # the model bench printed 14.008 nV, 40.698 nV, 9.91776, 19.66843, 194.89 uV and -176.95 uV for this record
+    assert preamp.noise_density(p, 100e3) == pytest.approx(14.008e-9, rel=1e-3)
+    assert preamp.noise_density(p, 1e3) == pytest.approx(40.698e-9, rel=1e-3)
+    assert preamp.gain(p) == pytest.approx(9.91776, rel=1e-5)
+    assert preamp.gain(p, tap=20) == pytest.approx(19.66843, rel=1e-5)
+    assert preamp.step(p) == pytest.approx(194.89e-6, rel=1e-4)
+    assert preamp.offset_mid(p) == pytest.approx(-176.95e-6, rel=1e-3)
 
 
 def test_mirror_term_dropped_reads_low():
@@ -209,7 +241,9 @@ def test_unphysical_value_fails(tmp_path, key, value):
 
 
 @pytest.mark.parametrize("block, key", [(None, "amplifier_offset"), (None, "gm1"), ("dac", "imbalance"),
-                                        ("dac", "total"), ("bias", "idac"), ("divider", "rg"), (None, "bias")])
+                                        ("dac", "total"), ("bias", "idac"), ("divider", "rg"), ("divider", "rm"),
+                                        ("divider", "ron_g20"), (None, "bias"), (None, "levels_g20"),
+                                        (None, "miller_g20")])
 def test_record_missing_a_block_figure_fails(tmp_path, block, key):
     record = json.loads((CASES/"tt.json").read_text())
     del (record[block] if block else record)[key]
@@ -396,7 +430,7 @@ def test_records_name_their_sources(tmp_path):
     assert records_module.main(["records", str(tmp_path/"in"), str(tmp_path/"out"), "tt"]) == 0
     gain = (tmp_path/"out"/"model-gain.md").read_text()
     assert "each block alone" in gain and "| End-point gain | Whole macro |" in gain
-    assert "| tt | 9.9141 | 9.9130 |" in gain
+    assert "| tt | 9.9178 | 9.9175 |" in gain
 
 
 def test_records_without_the_macro_figures_fail(tmp_path):

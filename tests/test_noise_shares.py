@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.noise_shares import RawError, read_raw, shares
+from benches.noise_shares import RawError, blocks, read_raw, shares
 
 CASES = Path(__file__).parent/"cases"/"noise"
 
@@ -62,3 +62,13 @@ def test_complex_file_gives_real_parts_of_its_first_plot():
     vectors = read_raw(CASES/"complex_two_plots.raw")
     assert vectors["frequency"] == pytest.approx([10.0, 100.0])
     assert vectors["v(out)"] == pytest.approx([3.0, -2.0])
+
+
+def test_blocks_add_their_devices_in_power():
+    found = [(3e-9, "xdut.xota.xm1"), (1e-9, "xdut.xdivider.xs10_1"), (4e-9, "xdut.xota.xm3"),
+             (2e-9, "xdut.xdivider.xrf1")]
+    summed = blocks(found)
+    assert [block for _, block in summed] == ["xdut.xota", "xdut.xdivider"]
+    assert summed[0][0] == pytest.approx(5e-9)
+    assert summed[1][0] == pytest.approx(5**0.5*1e-9)
+    assert blocks(list(reversed(found))) == summed

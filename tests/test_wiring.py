@@ -48,11 +48,17 @@ def test_missing_or_garbled_extraction_fails(tmp_path):
 
 def test_strap_by_squares():
     # 40 squares of met3 add 1.88 ohm to the divider's own part
-    assert wiring.strap_ohm(1.0, 40.0) == pytest.approx(wiring.DIVIDER_STRAP_OHM + 1.88)
+    straps = wiring.strap_ohm(1.0, 40.0)
+    assert set(straps) == {"strap_ohm", "strap_ohm_g20"}
+    for name, ohm in straps.items():
+        assert ohm == pytest.approx(wiring.DIVIDER_EXCESS_OHM[name] + 1.88)
 
 
-def test_negative_strap_is_not_credited():
-    assert wiring.strap_ohm(100.0, 1.0) == 0.0
+def test_negative_strap_is_not_credited(monkeypatch):
+    monkeypatch.setattr(wiring, "DIVIDER_EXCESS_OHM", {"strap_ohm": 0.1, "strap_ohm_g20": -0.5})
+    straps = wiring.strap_ohm(100.0, 1.0)
+    assert straps["strap_ohm"] == pytest.approx(0.1 + 0.047/100)
+    assert straps["strap_ohm_g20"] == 0.0
 
 
 def test_benches_read_the_strap(tmp_path):

@@ -11,6 +11,13 @@ TEMPERATURES = (27, -40, 85)
 INPUTS = (0.44, 0.45, 0.46)
 CORE_MV_MIN = 30.0
 
+# gain 20 rests at 0.90 V with ref at (20 x 0.45 - 0.90)/19; the part is trimmed at both ends
+# of the reference's tolerance, as the chip's own reference may sit anywhere in it
+REF_G10 = 0.40
+REF_G20 = 0.426316
+REF_G20_TOLERANCE = 0.001
+REF_ENDS = {"low": REF_G20 - REF_G20_TOLERANCE, "high": REF_G20 + REF_G20_TOLERANCE}
+
 
 def deck(header, netlist, top, vdd):
     lines = [
@@ -21,54 +28,72 @@ def deck(header, netlist, top, vdd):
         f".include {top.parent.parent/'benches'/'wiring.spice'}",
         f"vdd vdd 0 {vdd}",
         *(f"vtrim{bit} trim{bit} 0 0" for bit in range(5)),
+        "vgain20 gain20 0 0",
         "vsource source 0 0.45",
         "rsource source inp 1k",
-        "vref ref_source 0 0.40",
+        f"vref ref_source 0 {REF_G10}",
         "rref ref_source ref {1 + strap_ohm}",
-        "xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 preamp",
-        "xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring",
+        "xdut vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 gain20 preamp",
+        "xwiring 0 inp xdut.inn out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref gain20 preamp_wiring",
         "cload out 0 5p",
         ".control",
         "set num_threads=1",
     ]
-    for temperature in TEMPERATURES:
-        lines.append(f"option temp={temperature}")
+
+    def sweep_codes(prefix, condition):
         for code in range(32):
             for bit in range(5):
                 level = vdd if code >> bit & 1 else 0
                 lines.append(f"alter vtrim{bit} dc = {level}")
-            lines += [
+            lines.extend([
                 f"dc vsource {INPUTS[0]} {INPUTS[-1]} 0.01",
                 "let out_low = v(out)[0]",
                 "let out_rest = v(out)[1]",
                 "let out_high = v(out)[2]",
                 "let core = v(xdut.xbias.rs)[1]*1000",
-                f'echo "record {temperature} {code} $&out_low $&out_rest $&out_high $&core"',
-            ]
+                f'echo "{prefix} {condition} {code} $&out_low $&out_rest $&out_high $&core"',
+            ])
+
+    for temperature in TEMPERATURES:
+        lines.append(f"option temp={temperature}")
+        sweep_codes("record", temperature)
+
+    # gain 20 at 27 C, with the tap's own reference path
+    lines += ["option temp=27", f"alter vgain20 dc = {vdd}", "alter rref = {1 + strap_ohm_g20}"]
+    for end, level in REF_ENDS.items():
+        lines.append(f"alter vref dc = {level:.6f}")
+        sweep_codes("record20", end)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_records(text):
-    """Offsets in uV by (temperature, code) from the deck's record lines."""
+def read_records(text, prefix="record", conditions=TEMPERATURES):
+    """Offsets in uV by (condition, code) from the deck's record lines of one prefix.
+
+    The condition is the temperature of the gain-10 records and the reference's end of the
+    gain-20 ones.
+    """
     offsets = {}
+    kind = type(conditions[0])
     for line in text.splitlines():
-        if not line.startswith("record "):
+        if not line.startswith(prefix + " "):
             continue
         fields = line.split()
         if len(fields) != 7:
             raise TrimError(f"garbled record {line!r}")
         try:
-            temperature, code = int(fields[1]), int(fields[2])
+            condition, code = kind(fields[1]), int(fields[2])
             out_low, out_rest, out_high, core_mv = (float(value) for value in fields[3:])
         except ValueError:
             raise TrimError(f"garbled record {line!r}") from None
-        if (temperature, code) in offsets:
-            raise TrimError(f"record for {temperature} C, code {code} repeated")
+        if condition not in conditions:
+            raise TrimError(f"record for an unknown condition {condition!r}")
+        if (condition, code) in offsets:
+            raise TrimError(f"record for {condition}, code {code} repeated")
         if core_mv < CORE_MV_MIN:
-            raise TrimError(f"reference not running at {temperature} C, code {code}: {core_mv:.1f} mV")
-        offsets[temperature, code] = offset_uv(out_low, out_rest, out_high, INPUTS[0], INPUTS[-1])
-    expected = len(TEMPERATURES)*32
+            raise TrimError(f"reference not running at {condition}, code {code}: {core_mv:.1f} mV")
+        offsets[condition, code] = offset_uv(out_low, out_rest, out_high, INPUTS[0], INPUTS[-1])
+    expected = len(conditions)*32
     if len(offsets) != expected:
         raise TrimError(f"{len(offsets)} records of {expected}")
     return offsets
@@ -95,6 +120,8 @@ def main():
         offsets = read_records(run.stdout)
         tester = {code: offsets[27, code] for code in MEASURED_CODES}
         fit = fit_code(tester)
+        offsets_g20 = read_records(run.stdout, "record20", tuple(REF_ENDS))
+        fits_g20 = {end: fit_code({code: offsets_g20[end, code] for code in MEASURED_CODES}) for end in REF_ENDS}
     except TrimError as error:
         print(f"trim refused: {error}", file=sys.stderr)
         return 1
@@ -107,6 +134,14 @@ def main():
     print(f"raw_offset_hot_uv = {offsets[85, 16]:.3f}")
     print(f"offset_uv = {abs(trimmed):.3f}")
     print(f"drift_uv_per_c = {drift_uv_per_c(offsets[-40, fit.code], trimmed, offsets[85, fit.code]):.4f}")
+
+    # gain 20, trimmed with the code found at gain 20 at each end of the reference's tolerance
+    for end, found in fits_g20.items():
+        print(f"trim_code_g20_ref_{end} = {found.code}")
+        print(f"step_uv_g20_ref_{end} = {found.slope_uv:.3f}")
+        print(f"raw_offset_uv_g20_ref_{end} = {offsets_g20[end, 16]:.3f}")
+        print(f"offset_uv_g20_ref_{end} = {abs(offsets_g20[end, found.code]):.3f}")
+        print(f"offset_g20_at_g10_code_uv_ref_{end} = {offsets_g20[end, fit.code]:.3f}")
     return 0
 
 

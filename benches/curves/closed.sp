@@ -13,8 +13,9 @@ vsource source 0 dc 0.45 ac 1
 rsource source inp 1k
 vref ref_source 0 0.40
 rref ref_source ref {1 + strap_ohm}
-xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
-xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
+vgain20 gain_low 0 0
+xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high gain_low preamp
+xwiring 0 inp xdut.inn out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref gain_low preamp_wiring
 cload out 0 5p
 
 .control

@@ -1,4 +1,4 @@
-* preamp curve: loop gain by Tian's probe between the divider tap and the inverting input
+* preamp curve: loop gain by Tian's probe between the divider's tap switch and the inverting input, gain 10
 .include $ROOT/ip/preamp_bias.spice
 .include $ROOT/ip/preamp_ota.spice
 .include $ROOT/ip/preamp_trimdac.spice
@@ -16,13 +16,13 @@ cload out 0 5p
 
 * leaves wired as in the top level
 xbias vdd 0 itail iout idac preamp_bias
-xota vdd 0 inp inn out itail iout load_diode load_out preamp_ota
+xota vdd 0 inp inn out itail iout load_diode load_out trim_low preamp_ota
 xtrim vdd 0 idac trim_low trim_low trim_low trim_low trim_high load_diode load_out preamp_trimdac
-xdivider out fb ref 0 preamp_divider
-xwiring 0 inp fb out itail iout idac load_diode load_out ref preamp_wiring
+xdivider vdd 0 out tap ref trim_low preamp_divider
+xwiring 0 inp tap out itail iout idac load_diode load_out ref trim_low preamp_wiring
 
 * probe
-vprobe inn fb dc 0 ac 0
+vprobe inn tap dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
 .control

@@ -15,8 +15,9 @@ vsource source 0 pwl(0 0.45 10u 0.45 10.02u 0.46 15u 0.46 15.02u 0.40 20u 0.40 2
 rsource source inp 1k
 vref ref_source 0 0.40
 rref ref_source ref {1 + strap_ohm}
-xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high preamp
-xwiring 0 inp xdut.fb out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref preamp_wiring
+vgain20 gain_low 0 0
+xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high gain_low preamp
+xwiring 0 inp xdut.inn out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref gain_low preamp_wiring
 cload out 0 5p
 
 * The 1 ns ceiling sets the resolution of the settling times.
@@ -29,6 +30,7 @@ run
 
 * Settling is counted from the start of each input edge to the first sample after
 * the last one outside the band around the level averaged over the window's last microsecond.
+* A step that never left its band has no settling time, so none is printed.
 let points = length(time)
 let index = vector(points)
 
@@ -38,8 +40,10 @@ meas tran small_final avg v(out) from=14u to=14.95u
 let size = abs(small_final - small_start)
 let window = (time gt 10u)*(time lt 14.95u)
 let outside = window*(abs(v(out) - small_final) gt 1m)
+let small_left_1mv = vecmax(outside)
 let small_settle_1mv_ns = (time[vecmax(outside*index) + 1] - 10u)*1e9
 let outside = window*(abs(v(out) - small_final) gt 0.01*size)
+let small_left_pct = vecmax(outside)
 let small_settle_pct_ns = (time[vecmax(outside*index) + 1] - 10u)*1e9
 let small_step_mv = (small_final - small_start)*1000
 
@@ -49,8 +53,10 @@ meas tran rise_final avg v(out) from=24u to=24.95u
 let size = abs(rise_final - rise_start)
 let window = (time gt 20u)*(time lt 24.95u)
 let outside = window*(abs(v(out) - rise_final) gt 1m)
+let rise_left_1mv = vecmax(outside)
 let rise_settle_1mv_ns = (time[vecmax(outside*index) + 1] - 20u)*1e9
 let outside = window*(abs(v(out) - rise_final) gt 0.01*size)
+let rise_left_pct = vecmax(outside)
 let rise_settle_pct_ns = (time[vecmax(outside*index) + 1] - 20u)*1e9
 
 * full swing down
@@ -58,8 +64,10 @@ meas tran fall_final avg v(out) from=29u to=29.95u
 let size = abs(fall_final - rise_final)
 let window = (time gt 25u)*(time lt 29.95u)
 let outside = window*(abs(v(out) - fall_final) gt 1m)
+let fall_left_1mv = vecmax(outside)
 let fall_settle_1mv_ns = (time[vecmax(outside*index) + 1] - 25u)*1e9
 let outside = window*(abs(v(out) - fall_final) gt 0.01*size)
+let fall_left_pct = vecmax(outside)
 let fall_settle_pct_ns = (time[vecmax(outside*index) + 1] - 25u)*1e9
 
 * slew from 20 % to 80 % of each step
@@ -81,12 +89,36 @@ echo "out_rest = $&small_start"
 echo "small_step_mv = $&small_step_mv"
 echo "out_low = $&rise_start"
 echo "out_high = $&rise_final"
-echo "small_settle_1mv_ns = $&small_settle_1mv_ns"
-echo "small_settle_pct_ns = $&small_settle_pct_ns"
-echo "rise_settle_1mv_ns = $&rise_settle_1mv_ns"
-echo "rise_settle_pct_ns = $&rise_settle_pct_ns"
-echo "fall_settle_1mv_ns = $&fall_settle_1mv_ns"
-echo "fall_settle_pct_ns = $&fall_settle_pct_ns"
+if small_left_1mv gt 0
+  echo "small_settle_1mv_ns = $&small_settle_1mv_ns"
+else
+  echo "small step never left its band, no settling time"
+end
+if small_left_pct gt 0
+  echo "small_settle_pct_ns = $&small_settle_pct_ns"
+else
+  echo "small step never left its band, no settling time"
+end
+if rise_left_1mv gt 0
+  echo "rise_settle_1mv_ns = $&rise_settle_1mv_ns"
+else
+  echo "rise step never left its band, no settling time"
+end
+if rise_left_pct gt 0
+  echo "rise_settle_pct_ns = $&rise_settle_pct_ns"
+else
+  echo "rise step never left its band, no settling time"
+end
+if fall_left_1mv gt 0
+  echo "fall_settle_1mv_ns = $&fall_settle_1mv_ns"
+else
+  echo "fall step never left its band, no settling time"
+end
+if fall_left_pct gt 0
+  echo "fall_settle_pct_ns = $&fall_settle_pct_ns"
+else
+  echo "fall step never left its band, no settling time"
+end
 echo "slew_small_v_us = $&slew_small_v_us"
 echo "slew_rise_v_us = $&slew_rise_v_us"
 echo "slew_fall_v_us = $&slew_fall_v_us"
