@@ -99,8 +99,8 @@ ota-rc: gds
 # every crossing, one bench at a time (doc/crossings.md)
 crossings: netlists gds
 	@for corner in $(CROSSINGS); do \
-		for bench in loop noise closed transient startup; do \
-			signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+		for bench in loop noise closed transient startup startup_zero mode_change; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$corner/$$bench || exit 1; \
 		done; \
 	done
 

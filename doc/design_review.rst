@@ -9,7 +9,9 @@ limit was eased to make a case pass. A second read added case 11. Cases 12
 to 17 come from runs of the first cut at crossings that CI did not run, and
 cases 18 to 22 from a read of the design of the drawn core and the model.
 Cases 23 to 30 come from a read of the macro with its core drawn, and cases
-31, 32 and 37 from a read of the design for the fully drawn macro.
+31, 32 and 37 from a read of the design for the fully drawn macro. Cases 33
+and 34 come from a read of the gain-20 mode before it was built, and cases
+43 to 52 from a read and runs of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +376,124 @@ Cases 23 to 30 come from a read of the macro with its core drawn, and cases
        a slip drawn as designed so that lvs still matches, and the fault
        runs ``make gds`` before it simulates.
      - the faults item of ``signoff run signoff/preamp.toml`` (CI):
-       the start-up fault caught by row startup, the Rg fault by row
-       function.
+       the start-up fault caught by rows startup and startup_zero, the Rg
+       fault (one of Rg's six units left as a dummy, gain 9.14) and the
+       swapped tap switches by row function.
+   * - 33
+     - At gain 20 the output rests at 0.90 V only with ref at 0.4263 V;
+       the chip's 0.40 V would rest it at 1.40 V. Any reference error
+       reaches the input as 0.95 of itself, and ref sources up to 16 uA
+       at the bottom of the swing, while the ports table said it only
+       sinks.
+     - major
+     - A ports row for ref at gain 20 (0.4263 V within 1 mV, sinking up
+       to 0.59 mA, sourcing up to 16 uA, at most 1 ohm). The trim bench
+       finds the gain-20 code at both ends of that tolerance, and the
+       datasheet says when the gain-10 code may be reused.
+     - rows offset_trimmed_g20_ref_low and offset_trimmed_g20_ref_high
+       over 20 seeds (CI); the datasheet's reference rows
+   * - 34
+     - A gain-20 window of 19.6 to 20.4 cannot be met: with 1.13 ohm of
+       reference path the ideal gain is 19.79, and the amplifier's error
+       over the swing doubles at gain 20.
+     - major
+     - The gain-20 window is the project's own, 19.2 to 20.4, set from a
+       budget before any run; the datasheet gives the budget's parts.
+     - row function_g20 at every corner (CI)
+   * - 43
+     - The tap test passed a contacted tap whose met1 reached nothing, an
+       n-well with no tap, and a bar with no contacts touching a wired
+       ring, because it merged the taps and only asked for metal over
+       their contacts.
+     - major
+     - ``layout/taps.py`` joins li and the five metals through their
+       cuts, and judges each tap shape as drawn: its contacts must reach
+       the net of the vdd or vss label that its implant calls for, and
+       every n-well must hold an n-tap on vdd.
+     - ``tests/test_taps.py`` on every built GDS, and its case with an
+       island of met1, a tap without metal, a bare bar and an untapped
+       well, each of which must be found
+   * - 44
+     - The bias block's long-L mirrors were not in common centroid (MF's
+       centroid 28.2 um from MO's, MT 5.8 um from MTD) and no long-L row
+       had end dummies; a gradient of 1 mV per 100 um moves iout by
+       about 0.6 %.
+     - major
+     - MF at the centre of the out rows with MO about it, one MTD unit in
+       each tail row, a dummy at every long-L row end; the script prints
+       each group's centroid.
+     - the script's centroid print (MO from MF 0.00 along, 1.59 um
+       across; MT on MTD), lvs and the itail row of
+       ``signoff/preamp_bias.toml``
+   * - 45
+     - The bias block's PMOS outputs sat on one side of the diode each,
+       row B was 21.2 um off row A's axis, and the block was half empty.
+     - minor
+     - One unit of MP3 and one of MP4 either side of MP2's centre unit,
+       row B centred under row A, the block compacted from 153.8 x 105.0
+       to 159.0 x 76.6 um.
+     - the script's centroid print; the macro's area in the README
+   * - 46
+     - The LEF gave the supplies no USE and no pin a DIRECTION, and left
+       more than 90 % of met3 to met5 open to the chip's router, over the
+       pair and the Miller plate.
+     - major
+     - ``layout/lef.tcl`` classes every pin and writes the abstract with
+       ``-hide``, which blocks each routing layer over the macro with the
+       pins cut out.
+     - the lef item of ``signoff/preamp_macro.toml``;
+       ``tests/test_lef.py`` on the built LEF and on cases with a missing
+       USE, a wrong USE, a missing DIRECTION and an open layer
+   * - 47
+     - The divider's strap row passed by being negative (-0.022 ohm), and
+       its name read as the strap's own resistance.
+     - minor
+     - Rows tap10_excess_ohm and tap20_excess_ohm print the magnitude of
+       each tap's excess wiring; the signed values feed the benches'
+       reference resistor.
+     - ``signoff/preamp_divider.toml`` on the rc extraction
+   * - 48
+     - The start-up fault was caught by the ramp bench at some corners
+       only, while the table claimed every corner, and nothing showed a
+       start from the zero-current state.
+     - minor
+     - A bench that holds the reference at zero current through the
+       operating point and lets it go with the supply up; the fault's
+       text says where each bench catches it.
+     - row startup_zero at every corner (CI); the startup_gate_zero and
+       startup_gate_ramp faults
+   * - 49
+     - Nothing checked that the committed wiring file still matched the
+       drawn top level.
+     - minor
+     - ``.ci/run`` runs ``make wiring`` and fails on any difference.
+     - ``.ci/run``
+   * - 50
+     - Swapped divider figures in the README, a model fixture labelled as
+       a schematic run, no recorded model run under the Rg fault, and a
+       settling measure that printed a negative time when the output
+       never left its band.
+     - minor
+     - Figures and label corrected, one model run on the patched copy
+       recorded, and the step bench prints no settling time for a step
+       that never left its band; the gathering script refuses a missing
+       or negative one.
+     - ``doc/records/model-rg-fault.md``; ``tests/test_curves.py``
+   * - 51
+     - At fs, 85 C, 1.62 V the whole macro read 61.27 dB of A0, and gain 20
+       doubles the loop's share of the gain error.
+     - major (for gain 20)
+     - M6 from ten to fourteen 26/1 um fingers, which lowers load_out and
+       gives M2 back its Vsd at the hot, low-supply corners and adds
+       gm6 into the divider.
+     - row dc_gain at every corner (CI); ``make crossings``
+       (``doc/crossings.md``)
+   * - 52
+     - The trim range at tt was -2.93 to +3.12 mV, short of the planned
+       +/-3 mV on one side.
+     - minor
+     - The datasheet states the range; the DAC is unchanged.
+     - the datasheet's trim rows
 
 Departures from the first design
 --------------------------------
@@ -397,19 +515,23 @@ up in ``doc/notes`` with its cause.
      - supply current at tt 0.813 mA against 0.78 in the budget, and
        0.96 to 1.0 mA with R low
    * - M6 at the mirror's current density and length
-     - M6 260/1 um at gm/ID near 15, mirror 56/4 um at gm/ID near 12.5, so
-       that the two Vgs drift together and M6 keeps its gain into the
-       divider. M6 at L = 4 um would put about 10 pF on the first stage's
+     - M6 364/1 um (fourteen fingers) at gm/ID near 15, mirror 56/4 um at
+       gm/ID near 12.5, so that the two Vgs drift together and M6 keeps
+       its gain into the divider; the fourteen fingers (260/1 um before)
+       lower load_out and give M2 its Vsd back at the hot, low-supply
+       corners. M6 at L = 4 um would put about 10 pF on the first stage's
        output
-     - systematic offset of about -0.1 mV at tt, within the trim's range
+     - systematic drift without mismatch 0.93 and 1.19 uV/C over the two
+       halves of the range, against a 1 uV/C design margin
    * - preamp_bias in nfet_01v8, pfet_01v8 and res_high_po
      - core mirror and the Vgs/R branch's diode in pfet_01v8_lvt, because
        pfet_01v8 there leaves the core short of headroom below 1.6 V at
        ss_cold
      - none seen at the corners and crossings
    * - pair of about 900 um2, gm1 0.35 mS, Cc about 1.1 pF
-     - 300/4 um pair (1200 um2), gm1 about 0.45 mS at tt, Cc 22 x 22 um
-       (about 1 pF) for a crossover near 5 MHz
+     - 300/4 um pair (1200 um2), gm1 about 0.45 mS at tt, Cc two 22 x 11 um
+       halves (about 1 pF in all) for a crossover near 5 MHz, one half
+       switched out at gain 20
      - the pair's 3.7 pF of gate loads the inputs, and phase margin
        stays above 68 degrees
    * - trim step 0.19 mV a code, 30 diode units

@@ -17,7 +17,7 @@ TRIMMED_LIMIT_UV = 600.0
 
 # sigma of the mid-code offset over 20 mismatch seeds, every block extracted, trim bench at tt
 # (row offset_untrimmed of signoff run signoff/preamp.toml)
-RAW_SIGMA_UV = 597.0
+RAW_SIGMA_UV = 533.0
 
 COMMAND = "make model-records"
 
@@ -34,13 +34,14 @@ def open_loop_at(levels, vout):
     return levels[-1][1]
 
 
-def swing_gain(p):
+def swing_gain(p, tap=10):
     """Incremental gain, input level and departure from the end-point line over the swing."""
-    rf, rg, rref, _ = preamp.tap_split(p["divider"], 10)
-    low, high = p["levels"][0][0], p["levels"][-1][0]
+    rf, rg, rref, _ = preamp.tap_split(p["divider"], tap)
+    levels = p["levels"] if tap == 10 else p["levels_g20"]
+    low, high = levels[0][0], levels[-1][0]
     count = round((high - low)/SWING_STEP)
     outputs = [low + k*(high - low)/count for k in range(count + 1)]
-    gains = [preamp.closed_loop_gain(rf, rg, rref, open_loop_at(p["levels"], v)) for v in outputs]
+    gains = [preamp.closed_loop_gain(rf, rg, rref, open_loop_at(levels, v)) for v in outputs]
 
     # input level by trapezoids of dVin = dVout/G
     inputs = [0.0]
@@ -108,24 +109,31 @@ def header(title, records):
 def gain_record(records):
     lines = header("Gain over the swing, from the model", records)
     lines += [
-        f"Output over the bench's 11 levels (inputs 0.40 to 0.50 V, outputs about 0.40 to 1.40 V) in steps of "
-        f"about {SWING_STEP*1000:.0f} mV. A(Vout) is interpolated in dB between the levels. The departure is the input level's distance from the end-point "
-        "line, referred to the input.",
-        "",
-        "| Corner | End-point gain | Whole macro | Gain error % | Incremental gain min | at V | max | "
-        "Largest departure uV |",
-        "|---|---|---|---|---|---|---|---|",
+        f"Output over the bench's 11 levels (inputs 0.40 to 0.50 V at gain 10 and 0.425 to 0.475 V at gain 20, "
+        f"outputs about 0.40 to 1.40 V) in steps of about {SWING_STEP*1000:.0f} mV. A(Vout) is interpolated in dB "
+        "between the levels. The departure is the input level's distance from the end-point line, referred to "
+        "the input.",
     ]
-    for name, p in records:
-        outputs, gains, end_point, departures = swing_gain(p)
-        ideal = preamp.ideal_gain(*preamp.tap_split(p["divider"], 10)[:3])
-        low = min(range(len(gains)), key=gains.__getitem__)
-        worst = max(departures, key=abs)
-        lines.append(f"| {name} | {end_point:.4f} | {whole_macro(p, 'gain'):.4f} | {100*(1 - end_point/ideal):.3f} | "
-                     f"{gains[low]:.4f} | "
-                     f"{outputs[low]:.3f} | {max(gains):.4f} | {worst*1e6:+.1f} |")
-    lines += ["", "Gain error is against the divider's own gain, 1 + Rf/(Rg + Rref), at each corner's resistances. "
-              "The whole macro's gain is its DC sweep's end points, inputs 0.40 and 0.50 V."]
+    for tap, suffix in ((10, ""), (20, "_g20")):
+        lines += [
+            "",
+            f"Gain {tap}:",
+            "",
+            "| Corner | End-point gain | Whole macro | Gain error % | Incremental gain min | at V | max | "
+            "Largest departure uV |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for name, p in records:
+            outputs, gains, end_point, departures = swing_gain(p, tap)
+            ideal = preamp.ideal_gain(*preamp.tap_split(p["divider"], tap)[:3])
+            low = min(range(len(gains)), key=gains.__getitem__)
+            worst = max(departures, key=abs)
+            lines.append(f"| {name} | {end_point:.4f} | {whole_macro(p, 'gain' + suffix):.4f} | "
+                         f"{100*(1 - end_point/ideal):.3f} | {gains[low]:.4f} | "
+                         f"{outputs[low]:.3f} | {max(gains):.4f} | {worst*1e6:+.1f} |")
+    lines += ["", "Gain error is against the divider's own gain at each tap, 1 + Rf/(Rm + Rg + Rref) at gain 10 and "
+              "1 + (Rf + Rm)/(Rg + Rref) at gain 20, at each corner's resistances. The whole macro's gain is its "
+              "DC sweep's end points, inputs 0.40 and 0.50 V at gain 10 and 0.425 and 0.475 V at gain 20."]
     return lines
 
 

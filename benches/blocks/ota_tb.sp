@@ -9,7 +9,7 @@ preamp_ota testbench: operating point, offset, loop gain, closed-loop bandwidth,
 .param vin=0.45 iout_sink=10u
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 inp inn out itail iout load_diode load_out preamp_ota
+Xdut vdd 0 inp inn out itail iout load_diode load_out 0 preamp_ota
 
 * bias and trim DAC at mid-code
 Iitail itail 0 10u

@@ -42,6 +42,7 @@ What it cost:
 - Supply current: none. M7 sets M6's current, and the amplifier alone draws 0.803 mA at tt before and after.
 - Noise: the whole macro on the schematic reads 17.66 nV/rtHz at 100 kHz at fs_hot_rhigh and 14.28 at tt (`signoff sim signoff/preamp.toml noise --corner NAME --schematic`). M6 sits behind the first stage's gain and adds nothing visible.
 - Crossover: M6's wider Cgd adds to Cc, and the split halves with their switch add a little more, so the extracted crossover at tt falls from 4.85 MHz (`doc/records/preamp-ota-rc.md`) to 4.57 MHz. On the schematic the split costs 1 % and M6 4 %. The lowest is 3.48 MHz at fs_hot_rhigh.
+- Systematic drift without mismatch: `make offset-temperature` on the whole extracted macro reads 0.93 and 1.19 uV/C over the two halves of the range, against 0.72 and 0.89 before, so the 1 uV/C design margin of the drawn core is now missed over 27 to 85 C. The trimmed drift over 20 seeds (CI, stretch row) reads at most 1.71 uV/C against 3. We kept the change, because the open-loop gain is what gain 20 needs.
 - Systematic offset: `load_out` now rests about 11 mV below `load_diode` instead of 10 mV above, which moves the amplifier's offset from about -45 uV to +46 uV at tt. Its spread over the corners (18 to 86 uV) is no wider than before (-115 to -34 uV).
 
 One attempt reached 62 dB everywhere, so we stopped there. The worst corner, fs_hot, keeps 1.2 dB of margin.

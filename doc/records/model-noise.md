@@ -8,13 +8,13 @@ RMS input noise over 10 Hz to 1 MHz, source resistor excluded, trim code 16.
 
 | Corner | Total uV rms | Without flicker uV rms | 1 kHz nV/rtHz | Whole macro | 100 kHz nV/rtHz | Whole macro |
 |---|---|---|---|---|---|---|
-| tt | 14.31 | 13.70 | 40.69 | 40.45 | 13.99 | 13.92 |
-| ss_cold | 12.54 | 12.09 | 33.36 | 33.08 | 12.32 | 12.22 |
-| ss_hot | 16.74 | 16.15 | 44.15 | 43.92 | 16.42 | 16.36 |
-| ff_cold | 11.40 | 10.82 | 34.97 | 34.70 | 11.10 | 11.03 |
-| ff_hot | 15.34 | 14.57 | 47.06 | 46.87 | 14.92 | 14.88 |
-| ff_hot_lv | 16.08 | 15.31 | 48.41 | 48.21 | 15.65 | 15.61 |
-| fs_hot | 16.97 | 16.27 | 47.91 | 47.75 | 16.58 | 16.54 |
-| fs_hot_rhigh | 17.67 | 17.05 | 46.49 | 46.29 | 17.33 | 17.27 |
+| tt | 14.33 | 13.72 | 40.70 | 40.46 | 14.01 | 13.94 |
+| ss_cold | 12.57 | 12.11 | 33.36 | 33.09 | 12.34 | 12.24 |
+| ss_hot | 16.78 | 16.18 | 44.16 | 43.93 | 16.46 | 16.39 |
+| ff_cold | 11.41 | 10.83 | 34.97 | 34.70 | 11.11 | 11.03 |
+| ff_hot | 15.36 | 14.59 | 47.06 | 46.87 | 14.94 | 14.90 |
+| ff_hot_lv | 16.11 | 15.33 | 48.40 | 48.21 | 15.68 | 15.63 |
+| fs_hot | 16.99 | 16.29 | 47.87 | 47.72 | 16.60 | 16.56 |
+| fs_hot_rhigh | 17.69 | 17.07 | 46.46 | 46.27 | 17.35 | 17.29 |
 
 The flicker-free column sets both units' flicker coefficients to zero. The DAC's term keeps its own spectrum.

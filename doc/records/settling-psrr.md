@@ -23,14 +23,14 @@ bands are nearly the same. The 1 ns ceiling on the time step limits the resoluti
 
 | Corner | Condition | Small, 1 mV (ns) | Small, 1 % (ns) | Up, 1 mV (ns) | Up, 1 % (ns) | Down, 1 mV (ns) | Down, 1 % (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.80 V, 27 C | 100 | 100 | 328 | 218 | 260 | 98 |
-| ss_cold | ss, 1.62 V, -40 C, RC high | 122 | 122 | 356 | 232 | 270 | 120 |
-| ss_hot | ss, 1.62 V, 85 C, RC high | 126 | 126 | 412 | 266 | 314 | 124 |
-| ff_cold | ff, 1.98 V, -40 C, RC low | 128 | 128 | 256 | 178 | 202 | 108 |
-| ff_hot | ff, 1.98 V, 85 C, RC low | 144 | 144 | 304 | 200 | 240 | 122 |
-| ff_hot_lv | ff, 1.62 V, 85 C, RC low | 154 | 154 | 344 | 246 | 252 | 130 |
-| fs_hot | fs, 1.62 V, 85 C | 108 | 108 | 368 | 244 | 278 | 106 |
-| fs_hot_rhigh | fs, 1.62 V, 85 C, RC high | 134 | 136 | 426 | 272 | 318 | 134 |
+| tt | tt, 1.80 V, 27 C | 106 | 106 | 346 | 232 | 270 | 104 |
+| ss_cold | ss, 1.62 V, -40 C, RC high | 128 | 128 | 374 | 246 | 282 | 128 |
+| ss_hot | ss, 1.62 V, 85 C, RC high | 134 | 134 | 434 | 284 | 326 | 130 |
+| ff_cold | ff, 1.98 V, -40 C, RC low | 136 | 136 | 268 | 190 | 212 | 110 |
+| ff_hot | ff, 1.98 V, 85 C, RC low | 154 | 154 | 318 | 214 | 250 | 128 |
+| ff_hot_lv | ff, 1.62 V, 85 C, RC low | 164 | 166 | 364 | 262 | 264 | 136 |
+| fs_hot | fs, 1.62 V, 85 C | 114 | 114 | 388 | 260 | 292 | 112 |
+| fs_hot_rhigh | fs, 1.62 V, 85 C, RC high | 142 | 142 | 448 | 292 | 334 | 140 |
 
 Slew is the mean slope of the output between 20 % and 80 % of each step. The small step
 rises at the amplifier's linear rate, so a full-swing slope near ten times the small one
@@ -38,14 +38,14 @@ means the output is still settling linearly rather than slewing.
 
 | Corner | Small (V/us) | Up (V/us) | Down (V/us) |
 |---|---|---|---|
-| tt | 1.8 | 15.3 | 18.4 |
-| ss_cold | 1.5 | 12.6 | 15.1 |
-| ss_hot | 1.4 | 12.6 | 15.1 |
-| ff_cold | 2.3 | 19.2 | 23.8 |
-| ff_hot | 2.2 | 18.7 | 23.0 |
-| ff_hot_lv | 2.0 | 17.1 | 21.7 |
-| fs_hot | 1.7 | 14.6 | 17.5 |
-| fs_hot_rhigh | 1.4 | 11.9 | 14.1 |
+| tt | 1.7 | 14.3 | 17.5 |
+| ss_cold | 1.4 | 11.8 | 14.3 |
+| ss_hot | 1.4 | 11.8 | 14.3 |
+| ff_cold | 2.2 | 18.0 | 22.6 |
+| ff_hot | 2.0 | 17.4 | 21.8 |
+| ff_hot_lv | 1.9 | 15.8 | 20.5 |
+| fs_hot | 1.6 | 13.7 | 16.6 |
+| fs_hot_rhigh | 1.3 | 11.1 | 13.4 |
 
 ## Supply rejection
 
@@ -55,11 +55,11 @@ from the macro's own supply. Ripple on vdd therefore appears at the input divide
 
 | Corner | 100 Hz (dB) | 10 kHz (dB) | 1 MHz (dB) |
 |---|---|---|---|
-| tt | 96.2 | 81.2 | 40.7 |
-| ss_cold | 93.5 | 80.5 | 39.9 |
-| ss_hot | 101.4 | 81.2 | 40.4 |
-| ff_cold | 93.1 | 81.1 | 40.9 |
-| ff_hot | 99.8 | 81.8 | 41.2 |
-| ff_hot_lv | 89.9 | 80.7 | 40.5 |
-| fs_hot | 92.0 | 81.2 | 40.6 |
-| fs_hot_rhigh | 89.8 | 81.0 | 40.6 |
+| tt | 100.0 | 83.0 | 42.2 |
+| ss_cold | 92.9 | 82.2 | 41.5 |
+| ss_hot | 108.6 | 83.6 | 42.3 |
+| ff_cold | 93.8 | 82.3 | 42.1 |
+| ff_hot | 88.9 | 82.5 | 42.7 |
+| ff_hot_lv | 81.6 | 79.3 | 42.2 |
+| fs_hot | 75.8 | 75.2 | 42.6 |
+| fs_hot_rhigh | 78.2 | 77.3 | 42.6 |
