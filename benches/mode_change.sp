@@ -18,6 +18,7 @@ vsource source 0 pwl(0 0.45 40u 0.45 40.02u 0.475 70u 0.475 70.02u 0.425)
 rsource source inp 1k
 vref ref_source 0 pwl(0 0.40 20u 0.40 20.02u 0.426316 30u 0.426316 30.02u 0.40 50u 0.40 50.02u 0.426316
 + 60u 0.426316 60.02u 0.40 80u 0.40 80.02u 0.426316 90u 0.426316 90.02u 0.40)
+* tap10's own path to the pin in both modes; tap20's is 0.13 ohm less, under 0.13 % of gain
 rref ref_source ref {1 + strap_ohm}
 xdut vdd 0 inp ref out trim_low trim_low trim_low trim_low trim_high gain20 preamp
 xwiring 0 inp xdut.inn out xdut.itail xdut.iout xdut.idac xdut.load_diode xdut.load_out ref gain20 preamp_wiring

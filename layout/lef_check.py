@@ -1,6 +1,4 @@
 # Reads the macro's LEF for pin directions and uses, and an obstruction over the macro on every routing layer
-import sys
-
 ROUTING = ("met1", "met2", "met3", "met4", "met5")
 USES = {"vdd": "POWER", "vss": "GROUND"}
 # The share of the macro each routing layer must block, pins and their clearance aside.
@@ -92,24 +90,3 @@ def problems(path):
             found.append(f"{layer} is blocked over {share:.0%} of the macro")
     return found
 
-
-def main(paths):
-    if not paths:
-        print("usage: lef_check.py FILE.lef ...", file=sys.stderr)
-        return 2
-    status = 0
-    for path in paths:
-        try:
-            found = problems(path)
-        except LefError as error:
-            print(error)
-            status = 1
-            continue
-        for line in found:
-            print(f"{path}: {line}")
-        status |= bool(found)
-    return status
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

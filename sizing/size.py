@@ -116,7 +116,7 @@ OTA = {
     "cascode_bias_width": 10.5,
     "drain_set_width": 3.0,
     "drain_set_length": 4.0,
-    "m6_width": 260.0,
+    "m6_width": 364.0,
     "m6_length": 1.0,
     "tail_length": 2.0,
     "tail_gm_id": 14.0,
@@ -128,7 +128,8 @@ OTA = {
     "m9_excess": 1.04,
     "m6_top": 50e-6,
     "beta": 0.1,
-    "cc_side": 22.0,
+    "cc_width": 22.0,
+    "cc_half_length": 11.0,
     "load": 5e-12,
     "mim_density": 2e-15,
     "mim_edge": 0.15,
@@ -196,15 +197,22 @@ def preamp_ota(tables, targets=OTA):
     gain2 = m6.gm * load
 
     # Compensation
-    # Cc is set on benches/ota_loop.sp (5.26 MHz at 22 um, tt), as the formula reads 14% high.
+    # Cc is set on benches/ota_loop.sp (4.57 MHz with two 22 x 11 um halves, tt), as the formula
+    # reads high. At gain 20 one half leaves with half of beta, so the crossover stays near.
     c1 = m6.cgg
-    cc = targets["mim_density"] * (targets["cc_side"] + targets["mim_edge"]) ** 2
+    half = targets["mim_density"] * (targets["cc_width"] + targets["mim_edge"]) * (
+        targets["cc_half_length"] + targets["mim_edge"])
+    cc = 2 * half
     crossover = targets["beta"] * m1.gm * gain2 / (2 * math.pi * ((1 + gain2) * cc + c1))
-    entries.append(Figure("Cc", cc * 1e12, "pF", "square cap_mim_m3_1 at 2 fF/um2"))
-    entries.append(Figure("Cc W=L", targets["cc_side"], "um",
+    crossover_g20 = targets["beta"] / 2 * m1.gm * gain2 / (2 * math.pi * ((1 + gain2) * half + c1))
+    entries.append(Figure("Cc", cc * 1e12, "pF", "two cap_mim_m3_1 halves at 2 fF/um2"))
+    entries.append(Figure("Cc W", targets["cc_width"], "um", "each half"))
+    entries.append(Figure("Cc half L", targets["cc_half_length"], "um",
                           "drawn for a crossover near 5 MHz at beta 0.1"))
     entries.append(Figure("fc", crossover / 1e6, "MHz",
-                          "beta gm1 A2 / (2 pi ((1 + A2) Cc + C1)), 14% over the bench"))
+                          "beta gm1 A2 / (2 pi ((1 + A2) Cc + C1)), over the bench"))
+    entries.append(Figure("fc at gain 20", crossover_g20 / 1e6, "MHz",
+                          "beta/2 with one half of Cc, the same formula"))
 
     p2 = second_pole(m6, cc, targets["load"])
     m6_top = by_width(tables, "M6", m6.model, m6.table, m6.length, targets["m6_top"], m6.width, "")

@@ -93,7 +93,7 @@ def netlist_groups():
     """Total width and the lengths of each device group; the shorted dummies XD* are left out."""
     groups = {}
     for line in (ROOT / "ip" / "preamp_ota.spice").read_text().splitlines():
-        match = re.match(r"X(M\d+C?|Cc)(?:_\d+)?\s.*\sW=([\d.]+)\s+L=([\d.]+)", line)
+        match = re.match(r"X(M\d+C?|Cc)(?:_?\d+)?\s.*\sW=([\d.]+)\s+L=([\d.]+)", line)
         if not match:
             continue
         name, width, length = match.group(1), float(match.group(2)), float(match.group(3))
@@ -118,6 +118,7 @@ def test_netlist_matches_sizing():
         assert width == pytest.approx(entries[entry].width, rel=0.02), instance
         assert lengths == {entries[entry].length}, instance
 
-    side, lengths = groups["Cc"]
-    assert lengths == {side}
-    assert side == pytest.approx(entries["Cc W=L"].value, rel=0.02)
+    # two halves of equal width and length
+    width, lengths = groups["Cc"]
+    assert lengths == {entries["Cc half L"].value}
+    assert width == pytest.approx(2*entries["Cc W"].value, rel=0.02)

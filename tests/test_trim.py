@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from trim.bench import CORE_MV_MIN, drift_uv_per_c, read_records
+from trim.bench import CORE_MV_MIN, drift_uv_per_c, ngspice_errors, read_records
 from trim.procedure import TrimError, fit_code, main, offset_uv, parse_records
 
 CASES = Path(__file__).parent/"cases"/"trim"
@@ -112,3 +112,9 @@ def test_garbled_record_refused():
         read_records(record_text() + "\nrecord 27 3 0.9 nan-ish 0.91 70")
     with pytest.raises(TrimError):
         read_records(record_text() + "\nrecord 27 3 0.9 0.9 0.91 70")
+
+
+def test_ngspice_errors_are_found():
+    text = "Circuit: trim\nError: no such vector strap_ohm_g20\nrecord 27 0 0.8 0.9 1.0 70\n  fatal error in line 3\n"
+    assert ngspice_errors(text) == ["Error: no such vector strap_ohm_g20", "fatal error in line 3"]
+    assert ngspice_errors("record 27 0 0.8 0.9 1.0 70\nNo. of Data Rows : 3\n") == []

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model.bench import BenchError, strap_ohm
 from trim.procedure import MEASURED_CODES, TrimError, fit_code, offset_uv
 
 TEMPERATURES = (27, -40, 85)
@@ -19,7 +20,7 @@ REF_G20_TOLERANCE = 0.001
 REF_ENDS = {"low": REF_G20 - REF_G20_TOLERANCE, "high": REF_G20 + REF_G20_TOLERANCE}
 
 
-def deck(header, netlist, top, vdd):
+def deck(header, netlist, top, vdd, strap_g20):
     lines = [
         "* preamp trim sample",
         f".include {header}",
@@ -59,7 +60,7 @@ def deck(header, netlist, top, vdd):
         sweep_codes("record", temperature)
 
     # gain 20 at 27 C, with the tap's own reference path
-    lines += ["option temp=27", f"alter vgain20 dc = {vdd}", "alter rref = {1 + strap_ohm_g20}"]
+    lines += ["option temp=27", f"alter vgain20 dc = {vdd}", f"alter rref = {1 + strap_g20:.6f}"]
     for end, level in REF_ENDS.items():
         lines.append(f"alter vref dc = {level:.6f}")
         sweep_codes("record20", end)
@@ -105,15 +106,29 @@ def drift_uv_per_c(cold, room, hot, temperatures=(-40, 27, 85)):
     return max(abs(room - cold)/(middle - low), abs(hot - room)/(high - middle))
 
 
+def ngspice_errors(text):
+    """Error lines of an ngspice run, which go on with the control section and exit 0."""
+    return [line.strip() for line in text.splitlines() if line.lower().lstrip().startswith(("error", "fatal"))]
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                Path("ip/preamp.spice").resolve(), os.environ["SIGNOFF_VDD"])
+    top = Path("ip/preamp.spice").resolve()
+    try:
+        strap_g20 = strap_ohm(top.parent.parent/"benches"/"wiring.spice", "strap_ohm_g20")
+    except BenchError as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        return 1
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top, os.environ["SIGNOFF_VDD"], strap_g20)
     (work/"trim.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=work, capture_output=True, text=True)
     (work/"trim.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         print(f"ngspice failed with exit code {run.returncode}, see trim.log", file=sys.stderr)
+        return 1
+    errors = ngspice_errors(run.stdout + run.stderr)
+    if errors:
+        print(f"ngspice reported {errors[0]!r}, see trim.log", file=sys.stderr)
         return 1
 
     try:

@@ -55,7 +55,7 @@ The table comes from `signoff run signoff/preamp.toml`, as CI runs it: the whole
 
 At gain 20 the trim runs with the reference at both ends of its 1 mV tolerance, each with its own code; the worse end is shown. The open-loop gain is the amplifier's into the same 2 kohm divider in either mode, so it is not repeated.
 
-The model (`model/preamp.py`) gives the closed-loop gain against the output level at either tap, the loop crossover with the Miller capacitance in use, the offset against trim code and the input noise density. Its bench (`model/bench.py`) takes every parameter from a block simulated alone at each corner: the bias block's three output currents from its own deck, the amplifier alone on ideal currents at those values with the divider block as its load and the loop closed for DC only (A(Vout) at 11 output levels in each mode, gm1, gm3, its own offset and the Miller capacitance from out to load_out with the half in and out), each pair and mirror unit's thermal factor and flicker terms from its own .noise, the divider's three resistances and each tap switch's resistance from its pins alone, and the DAC alone (its unit current, its noise and its imbalance at code 16). The whole macro is simulated only as the comparison. At tt, code 16, the model gives a gain of 9.912 against the macro's 9.912 and 19.668 against 19.666 at gain 20, and 13.96 nV/rtHz at 100 kHz at gain 20 against the macro's 13.89. The long records (`make model-records`: gain over the swing in fine steps, noise from 10 Hz to 1 MHz, trim over 1000 seeds a corner) are in `doc/records/`.
+The model (`model/preamp.py`) gives the closed-loop gain against the output level at either tap, the loop crossover with the Miller capacitance in use, the offset against trim code and the input noise density. Its bench (`model/bench.py`) takes every parameter from a block simulated alone at each corner: the bias block's three output currents from its own deck, the amplifier alone on ideal currents at those values with the divider block as its load and the loop closed for DC only (A(Vout) at 11 output levels in each mode, gm1, gm3, its own offset and the Miller capacitance from out to load_out with the half in and out), each pair and mirror unit's thermal factor and flicker terms from its own .noise, the divider's three resistances and each tap switch's resistance from its pins alone, and the DAC alone (its unit current, its noise and its imbalance at code 16). The whole macro is simulated only as the comparison. At tt, code 16, the model gives a gain of 9.912 against the macro's 9.912 and 19.668 against 19.666 at gain 20, and 13.96 nV/rtHz at 100 kHz at gain 20 against the macro's 13.89. The model's crossover, beta gm1/(2 pi Cc) with the Miller capacitance measured on the amplifier alone, reads 5.98 and 5.42 MHz at tt against the loop bench's 4.43 and 3.64 MHz: it leaves out the input and feedback nodes' poles and the second pole, so it is printed beside the rows and gates nothing. The long records (`make model-records`: gain over the swing in fine steps, noise from 10 Hz to 1 MHz, trim over 1000 seeds a corner) are in `doc/records/`.
 
 Each drawn block has a configuration of its own, of kind analog at tt, ss_cold and ff_hot, which passes Magic and KLayout DRC, netgen LVS and the extraction and holds rows of the block alone:
 
