@@ -47,7 +47,7 @@ The table comes from `signoff run signoff/preamp.toml`, as CI runs it: the whole
 | Start-up settling, 1 us and 1000 us ramps | at most 20 us | 1.98 | 2.88 | 2.01 | 2.93 | ss_cold, 1 us | met | extracted |
 | Start from zero current, supply up (project row) | at most 20 us | 1.81 | 2.35 | | | ss_hot | met | extracted |
 | Mode change, gain20 and ref toggled, to 1 mV (project row) | at most 2 us | 0.31 | 0.43 | | | fs_hot_rhigh | met | extracted |
-| Offset after trim, 20 seeds | at most 600 uV | | 89.8 | | 98.2 | ref 1 mV low | met | extracted |
+| Offset after trim, 20 seeds | at most 600 uV | | 89.8 | | 103.4 | ref 1 mV low | met | extracted |
 | Offset before trim, sigma of 20 seeds | reported | 533 uV | | | | | stretch | extracted |
 | Drift after trim, 20 seeds | at most 3 uV/C | | 1.71 | | | seed 12 | stretch, met | extracted |
 | Model noise at 100 kHz against transistor .noise | at most 15 % | 0.50 | 0.83 | 0.51 | 0.83 | ss_cold | met | model against extracted |

@@ -11,7 +11,7 @@ The bridge arrives at a 0.45 V common mode. The divider returns to the ref pin, 
 - Input noise 14.3 nV/rtHz at 100 kHz and 41 nV/rtHz at 1 kHz (typical, either gain), at most 17.7 nV/rtHz at 100 kHz over every corner and crossing run
 - Gain of 10 or 20 from a pin, set by a matched res_high_po divider: 9.88 to 9.93 and 19.54 to 19.72 over the full output swing
 - Phase margin of 69.0 degrees or more at gain 10 and 71.6 at gain 20 with 5 pF, closed-loop bandwidth of 4.86 and 3.90 MHz or more
-- Offset trimmed to within 90 uV at gain 10 and 98 uV at gain 20 from a 533 uV (one sigma) spread, 195 uV a code, by a 5-bit DAC set by pins
+- Offset trimmed to within 90 uV at gain 10 and 103 uV at gain 20 from a 533 uV (one sigma) spread, 195 uV a code, by a 5-bit DAC set by pins
 - Trimmed offset drift of at most 1.7 uV/C over 20 mismatch seeds
 - 0.80 mA from 1.8 V (typical) in either mode, self-biased reference with start-up, settled 2.9 us after the supply ramp at worst; a change of mode settles to 1 mV in 0.43 us at worst
 - Supply 1.62 to 1.98 V, -40 to 85 C
@@ -99,7 +99,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Zero-signal error at the rest point | (Vout(0.45 V) - 0.90 V)/G, code 16, no mismatch | -386 | -206 | -90 | -342 | -170 | -57 | uV | CI, X, extracted |
 | Input offset, two-point fit | (Vout(0.40 V) - 0.40 V)/G, G from the 0.40 and 0.50 V points, code 16, no mismatch | +121 | +205 | +327 | | | | uV | CI, X, extracted |
 | Offset before trim, spread | code 16, one sigma, 20 seeds at tt | | 533 | | | | | uV | CI, extracted |
-| Offset after trim | zero-signal error at the rest point, magnitude, 20 seeds at tt, each gain's own code | | | 90 | | | 98 | uV | CI, extracted |
+| Offset after trim | zero-signal error at the rest point, magnitude, 20 seeds at tt, each gain's own code | | | 90 | | | 103 | uV | CI, extracted |
 | Offset after trim | magnitude, 1000 seeds at each corner, ideal DAC | | 97 | 110 | | | | uV | M, model |
 | Trim step | one code | 186 | 195 | 220 | | 195 | | uV | M, model; CI |
 | Trim range | raw offset at code 16 that a code of 0 to 31 can null, tt | | -2.92 to +3.12 | | | -2.92 to +3.12 | | mV | T, extracted |
@@ -120,7 +120,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 Notes on the table:
 
 - The two offset rows measure different things. The zero-signal error is the output's distance from 0.90 V with the input at its rest level, referred to the input; it is what the production trim nulls, and it is the figure of the offset rows in CI. The two-point input offset is the input error at the reference level, from the line through the outputs at 0.40 and 0.50 V. At tt they are 0.41 mV apart, nearly all of it the gain error seen from the rest point, 0.05 V x (10 - G)/G = 0.44 mV.
-- At gain 20 the trim rows of CI run at both ends of the reference's +/-1 mV tolerance, each with the code found there: at most 98 uV with the reference 1 mV low and 86 uV with it 1 mV high. The codes found span 5 to 25 over the 20 seeds.
+- At gain 20 the trim rows of CI run at both ends of the reference's +/-1 mV tolerance, each with the code found there: at most 103 uV with the reference 1 mV low and 82 uV with it 1 mV high. The codes found span 5 to 25 over the 20 seeds.
 - The noise rows of CI and X take the worst of codes 0, 16 and 31. At code 16 alone the tt figures are 13.94 and 40.46 nV/rtHz at gain 10 (M, whole macro), which the model's 14.01 and 40.70 nV/rtHz match within 0.5 % and 0.6 %. At gain 20 the divider's share falls from 1.73 to 1.25 nV/rtHz (1900 ohm in parallel with 100 ohm in place of 1800 with 200), and the tap switch adds 0.78 nV/rtHz (model, tt).
 - The supply current follows 1/R of the kit's res_high_po, because the bias sets its currents across a resistor and the divider draws (Vout - Vref)/2 kohm. Budget 1.0 mA for the macro: tt transistors with R low draw 0.951 mA, ss at -40 C and 1.62 V with R low draw 0.976 mA, and ff at 85 C and 1.98 V with R high draw 0.671 mA (X). The mode does not change it.
 - The gain drift comes from the amplifier's loop gain, which falls as it warms (9.9151 at -40 C, 9.9117 at 27 C and 9.9078 at 85 C at gain 10; 19.680, 19.666 and 19.649 at gain 20); the divider's ratio does not move, since its units match.
@@ -201,9 +201,9 @@ The trim runs on the tester at 27 C and 1.8 V with the bridge replaced by a 0.45
 
 `python3 -m trim.procedure RECORDS` applies steps 3 and 4 to a file of `code offset_uv` lines and refuses garbled, repeated or missing codes. With an ideal DAC the residual is at most half a step, 98 uV at tt. Code 16 is the middle of the line, so the DAC nulls raw offsets at code 16 from -15 to +16 steps, -2.92 to +3.12 mV at tt. With the systematic -206 uV and a sigma of 533 uV that is 5.1 sigma below the mean and 6.2 sigma above it.
 
-At gain 20 the same steps run with gain20 high and the chip's own gain-20 reference in place, and the part keeps a second code for that mode. The reference's error reaches the input as 0.95 of itself, so the gain-20 code absorbs it: with the reference 1 mV low or high, the raw offsets of 20 seeds at tt move to +1.03 and -0.87 mV on average, the codes found span 5 to 25, and the DAC's range leaves about 3.8 sigma either side.
+At gain 20 the same steps run with gain20 high and the chip's own gain-20 reference in place, and the part keeps a second code for that mode. The reference's error reaches the input as 0.95 of itself, so the gain-20 code absorbs it: with the reference 1 mV low or high, the raw offsets of 20 seeds at tt move to +1.06 and -0.84 mV on average, the codes found span 5 to 25, and the DAC's range leaves about 3.8 sigma either side.
 
-The code found at gain 10 may be reused at gain 20 only when the gain-20 reference is known to within 0.3 mV of 0.4263 V. With an exact reference the gain-10 code leaves -152 to +122 uV at gain 20 over the 20 seeds (CI, read halfway between the trim runs at the two ends of the tolerance), and every 0.1 mV of reference error adds 95 uV, so 0.3 mV keeps the worst seed near 440 uV. Otherwise the part is trimmed at gain 20.
+The code found at gain 10 may be reused at gain 20 only when the gain-20 reference is known to within 0.3 mV of 0.4263 V. With an exact reference the gain-10 code leaves -123 to +151 uV at gain 20 over the 20 seeds (CI, read halfway between the trim runs at the two ends of the tolerance), and every 0.1 mV of reference error adds 95 uV, so 0.3 mV keeps the worst seed near 440 uV. Otherwise the part is trimmed at gain 20.
 
 ## Application notes
 
