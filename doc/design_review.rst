@@ -210,11 +210,14 @@ and 34 come from a read of the gain-20 mode before it was built, and cases
        stands in.
      - major
      - The planted slip is in a block simulated from its netlist: Rg
-       drawn as two units in parallel (300 ohm), so the gain falls to
-       1 + 1800/301 = 6.98, the function rows miss by value and the
-       model's gain moves with the divider.
-     - fault ``tests/faults/divider_rg_two_units.patch`` of
-       ``signoff/preamp.toml``, caught by spec:function in CI.
+       drawn as two units in parallel (300 ohm), so the gain fell to
+       1 + 1800/301 = 6.98. With the two-tap divider the same slip is one
+       of Rg's six units left as a dummy (120 ohm), which gives
+       1 + 1800/(100 + 120 + 1) = 9.14; the function rows miss by value
+       and the model's gain moves with the divider.
+     - fault ``tests/faults/divider_rg_unit_dropped.patch`` of
+       ``signoff/preamp.toml``, caught by spec:function in CI; the model
+       run on the patched copy in ``doc/records/model-rg-fault.md``.
    * - 20
      - A single A0 cannot give the gain over the swing. M6's current
        falls several times from the bottom of the swing to the top, so A
@@ -360,13 +363,15 @@ and 34 come from a read of the gain-20 mode before it was built, and cases
        every simulated gain would read slightly high.
      - minor
      - ``signoff/preamp_divider.toml`` extracts the divider with
-       resistance and holds Rg's path to the pin, less Rf/9, under
-       0.2 ohm (row divider_strap). The benches' reference resistor is
-       1 ohm plus ``strap_ohm`` from ``benches/wiring.spice``, the sum of
-       that figure and the top level's strap by squares, not credited
-       below zero.
-     - row divider_strap in ``signoff run signoff/preamp_divider.toml``
-       (CI); rows function and function_tt.
+       resistance and holds each tap's excess wiring to the pin under
+       0.2 ohm (rows tap10_excess_ohm and tap20_excess_ohm, case 47). The
+       benches' reference resistor is 1 ohm plus ``strap_ohm`` or
+       ``strap_ohm_g20`` from ``benches/wiring.spice``, the sum of the
+       tap's signed figure and the top level's strap by squares, not
+       credited below zero.
+     - rows tap10_excess_ohm and tap20_excess_ohm in
+       ``signoff run signoff/preamp_divider.toml`` (CI); rows function,
+       function_tt and function_g20.
    * - 37
      - Once the bias and the divider are simulated from their
        extractions, the two circuit faults patched netlists that nothing
