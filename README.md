@@ -92,9 +92,9 @@ The machine needs ngspice, Magic, netgen, KLayout, the sky130A PDK under `$PDK_R
 
 ## Sign-off
 
-`signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. There are six configurations, and every one ends in SIGNOFF PASS. `signoff/preamp.toml` (kind models) holds every locked row on the whole macro with its blocks extracted, the gain-20 rows, the start from zero current, the mode change, the model's agreement rows at both gains and the three circuit faults. `signoff/preamp_macro.toml` (kind analog) checks the assembled macro's DRC, LVS, extraction and LEF, and its gain on the flat extraction. `signoff/preamp_ota.toml`, `preamp_bias.toml`, `preamp_trimdac.toml` and `preamp_divider.toml` (kind analog) sign off each drawn block alone. `signoff/pending` is empty. A row or part that stood there would hold a run at SIGNOFF OPEN at best.
+`signoff` is a tool the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. There are six configurations, and every one ends in SIGNOFF PASS. `signoff/preamp.toml` (kind models) holds every locked row on the whole macro with its blocks extracted, the gain-20 rows, the start from zero current, the mode change, the model's agreement rows at both gains and the three circuit faults. `signoff/preamp_macro.toml` (kind analog) checks the assembled macro's DRC, LVS, extraction and LEF, and its gain on the flat extraction. `signoff/preamp_ota.toml`, `preamp_bias.toml`, `preamp_trimdac.toml` and `preamp_divider.toml` (kind analog) sign off each drawn block alone. `signoff/pending` holds no row of a configuration: every row is met. It lists the chopped mode and its logic as parts not built yet, under keys of the project's own, which no configuration judges. A failing row listed there would hold a run at SIGNOFF OPEN at best.
 
-The macro contains no synthesised logic, because the trim code arrives on static pins. No OpenROAD flow, Icarus reset test or logic fault applies to it.
+The macro contains no synthesised logic yet, because the trim code and the gain arrive on static pins. The chopped mode will bring a logic block with its flow, reset test and logic fault.
 
 ## Ports
 
