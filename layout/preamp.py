@@ -106,7 +106,6 @@ wire = hwire("met4", x_out - 0.8, right, oy, width=1.6)
 pin("met4", "out", (right - 0.6, wire[1], right, wire[3]))
 
 # ref: the strap plate over Rg's ends carried out to the right edge at its full width
-ref_pin = divider_pins["ref"]
 ref_strap = rect("met3", divider_box[2] - 0.6, divider_y + divider_script.ref_plate[0],
                  right, divider_y + divider_script.ref_plate[2])
 pin("met3", "ref", (right - 0.6, ref_strap[1], right, ref_strap[3]))

@@ -438,3 +438,19 @@ def test_records_without_the_macro_figures_fail(tmp_path):
     del record["whole_macro"]["step"]
     (tmp_path/"tt.json").write_text(json.dumps(record))
     assert records_module.main(["records", str(tmp_path), str(tmp_path/"out"), "tt"]) == 1
+
+
+def test_divider_parts_from_a_known_string():
+    # 1800, 100 and 100 ohm with 50 and 40 ohm switches: each tap's source is its Thevenin
+    # resistance (180 and 95 ohm) plus its switch
+    rows = [[20, 2000.0, 0.05, 135.0], [10, 2000.0, 0.1, 230.0]]
+    parts = bench.divider_parts(rows)
+    assert parts == pytest.approx({"rf": 1800.0, "rm": 100.0, "rg": 100.0, "ron": 50.0, "ron_g20": 40.0})
+
+
+@pytest.mark.parametrize("rows", [[[10, 2000.0, 0.1, 230.0]],
+                                  [[10, 2000.0, 0.05, 230.0], [20, 2000.0, 0.1, 135.0]],
+                                  [[10, 2000.0, 0.1, 100.0], [20, 2000.0, 0.05, 135.0]]])
+def test_divider_parts_refuse_a_missing_tap_swapped_taps_or_no_switch(rows):
+    with pytest.raises(BenchError):
+        bench.divider_parts(rows)
