@@ -118,3 +118,28 @@ def test_ngspice_errors_are_found():
     text = "Circuit: trim\nError: no such vector strap_ohm_g20\nrecord 27 0 0.8 0.9 1.0 70\n  fatal error in line 3\n"
     assert ngspice_errors(text) == ["Error: no such vector strap_ohm_g20", "fatal error in line 3"]
     assert ngspice_errors("record 27 0 0.8 0.9 1.0 70\nNo. of Data Rows : 3\n") == []
+
+
+def gain20_text(ends=("low", "high")):
+    # gain 19.7 across 0.44 to 0.46 V: the outputs step by 0.197 V, and each end rests 0.95 mV apart
+    lines = []
+    for end, shift in zip(ends, (0.95e-3, -0.95e-3)):
+        for code in range(32):
+            rest = 0.9 + 19.7*((code - 16)*195e-6 + shift)
+            lines.append(f"record20 {end} {code} {rest - 0.197} {rest} {rest + 0.197} 70")
+    return "\n".join(lines)
+
+
+def test_gain20_records_by_reference_end():
+    text = record_text() + "\n" + gain20_text()
+    offsets = read_records(text, "record20", ("low", "high"))
+    assert len(offsets) == 64
+    assert offsets["low", 16] == pytest.approx(950, rel=1e-3)
+    assert offsets["high", 16] == pytest.approx(-950, rel=1e-3)
+    # the gain-10 records are read apart from them
+    assert len(read_records(text)) == 96
+
+
+def test_gain20_record_of_an_unknown_end_refused():
+    with pytest.raises(TrimError):
+        read_records(gain20_text(ends=("low", "middle")), "record20", ("low", "high"))
