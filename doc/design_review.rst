@@ -11,7 +11,7 @@ cases 18 to 22 from a read of the design of the drawn core and the model.
 Cases 23 to 30 come from a read of the macro with its core drawn, and cases
 31, 32 and 37 from a read of the design for the fully drawn macro. Cases 33
 and 34 come from a read of the gain-20 mode before it was built, and cases
-43 to 52 from a read and runs of the drawn macro.
+43 to 53 from a read and runs of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -499,6 +499,13 @@ and 34 come from a read of the gain-20 mode before it was built, and cases
      - minor
      - The datasheet states the range; the DAC is unchanged.
      - the datasheet's trim rows
+   * - 53
+     - Open-loop gain, crossover, bandwidth and small-step settling were
+       given without an output level; they hold at rest only. Near 1.40 V
+       M6 carries less current.
+     - minor
+     - The tables and the ADC note name the rest point.
+     - the datasheet's conditions
 
 Departures from the first design
 --------------------------------

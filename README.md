@@ -40,8 +40,8 @@ The table comes from `signoff run signoff/preamp.toml`, as CI runs it: the whole
 | Input noise at 100 kHz | at most 20 nV/rtHz | 14.28 | 17.66 | 14.23 | 17.60 | fs_hot_rhigh | met | extracted |
 | Input noise at 1 kHz | at most 150 nV/rtHz | 40.9 | 48.5 | 40.8 | 48.5 | ff_hot_lv | met | extracted |
 | Loop phase margin, 5 pF | at least 55 deg | 71.8 | 69.0 | 73.4 | 71.6 | ff_hot | met | extracted |
-| Open-loop DC gain, divider loading | at least 60 dB | 69.1 | 63.3 | | | fs_hot | met | extracted |
-| Closed-loop -3 dB bandwidth | at least 3 MHz | 6.51 | 4.86 | 5.12 | 3.90 | fs_hot_rhigh | met | extracted |
+| Open-loop DC gain, divider loading, at rest (0.90 V) | at least 60 dB | 69.1 | 63.3 | | | fs_hot | met | extracted |
+| Closed-loop -3 dB bandwidth, at rest (0.90 V) | at least 3 MHz | 6.51 | 4.86 | 5.12 | 3.90 | fs_hot_rhigh | met at rest; gain 20 fails near the top of the swing at fs_hot_rhigh and ss_hot | extracted |
 | Gain over the full swing, from power-up | 9.8 to 10.2; 19.2 to 20.4 | 9.912 | 9.881 | 19.67 | 19.54 | fs_hot | met | extracted |
 | Supply current at rest | at most 0.9 mA | 0.799 | | 0.799 | | tt only | met | extracted |
 | Start-up settling, 1 us and 1000 us ramps | at most 20 us | 1.98 | 2.88 | 2.01 | 2.93 | ss_cold, 1 us | met | extracted |

@@ -10,7 +10,7 @@ for the benches loop, noise, closed, transient, startup (both ramps), startup_ze
 
 ## The drawn macro, both gains
 
-Every block is simulated from its Magic extraction (capacitance only), with the wiring between the blocks added from the top level's extraction (`benches/wiring.spice`). Every bench runs gain 10 and then gain 20 (gain20 high, ref at 0.4263 V), and a pair of figures reads gain 10 / gain 20. The open-loop gain is the amplifier's into the same 2 kohm divider in either mode. Noise is the worst of trim codes 0, 16 and 31, start-up the slower of the 1 us and 1000 us ramps, the zero-current start and the mode change are in us, and the last column is M5's Vsd (V) with the input at 0.50 V at gain 10, which the headroom rule holds above 0.25 V. The first three rows are corners of `signoff/preamp.toml` and were also run by its CI configuration, with the same figures.
+Every block is simulated from its Magic extraction (capacitance only), with the wiring between the blocks added from the top level's extraction (`benches/wiring.spice`). Every bench runs gain 10 and then gain 20 (gain20 high, ref at 0.4263 V), and a pair of figures reads gain 10 / gain 20. The open-loop gain is the amplifier's into the same 2 kohm divider in either mode. A0, PM and BW are taken with the output at rest (0.90 V). Noise is the worst of trim codes 0, 16 and 31, start-up the slower of the 1 us and 1000 us ramps, the zero-current start and the mode change are in us, and the last column is M5's Vsd (V) with the input at 0.50 V at gain 10, which the headroom rule holds above 0.25 V. The first three rows are corners of `signoff/preamp.toml` and were also run by its CI configuration, with the same figures.
 
 | Crossing | Conditions | A0 (dB) | PM (deg) | BW (MHz) | Noise 100 kHz | Noise 1 kHz | Gain | Idd (mA) | Start-up (us) | Zero-current start | Mode change | Vsd M5 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -10,7 +10,7 @@ The bridge arrives at a 0.45 V common mode. The divider returns to the ref pin, 
 
 - Input noise 14.3 nV/rtHz at 100 kHz and 41 nV/rtHz at 1 kHz (typical, either gain), at most 17.7 nV/rtHz at 100 kHz over every corner and crossing run
 - Gain of 10 or 20 from a pin, set by a matched res_high_po divider: 9.88 to 9.93 and 19.54 to 19.72 over the full output swing
-- Phase margin of 69.0 degrees or more at gain 10 and 71.6 at gain 20 with 5 pF, closed-loop bandwidth of 4.86 and 3.90 MHz or more
+- Phase margin of 69.0 degrees or more at gain 10 and 71.6 at gain 20 with 5 pF, closed-loop bandwidth of 4.86 and 3.90 MHz or more at the rest point
 - Offset trimmed to within 90 uV at gain 10 and 103 uV at gain 20 from a 533 uV (one sigma) spread, 195 uV a code, by a 5-bit DAC set by pins
 - Trimmed offset drift of at most 1.7 uV/C over 20 mismatch seeds
 - 0.80 mA from 1.8 V (typical) in either mode, self-biased reference with start-up, settled 2.9 us after the supply ramp at worst; a change of mode settles to 1 mV in 0.43 us at worst
@@ -86,10 +86,10 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Input noise density | 100 kHz, worst of codes 0, 16, 31 | 11.37 | 14.28 | 17.66 | 11.33 | 14.23 | 17.60 | nV/rtHz | CI, X, extracted |
 | Input noise density | 1 kHz, worst of codes 0, 16, 31 | 32.6 | 40.9 | 48.5 | 32.6 | 40.8 | 48.5 | nV/rtHz | CI, X, extracted |
 | Input noise, integrated | 10 Hz to 1 MHz, code 16 | 11.41 | 14.33 | 17.69 | | | | uV rms | M, model |
-| Open-loop DC gain | divider as load | 63.3 | 69.1 | 71.1 | same amplifier and load | | | dB | CI, X, extracted |
+| Open-loop DC gain | divider as load, out at rest (0.90 V) | 63.3 | 69.1 | 71.1 | same amplifier and load | | | dB | CI, X, extracted |
 | Loop phase margin | 5 pF | 69.0 | 71.8 | 74.2 | 71.6 | 73.4 | 75.2 | deg | CI, X, extracted |
-| Loop crossover | 5 pF | 3.39 | 4.43 | 5.83 | 2.81 | 3.64 | 4.75 | MHz | CI, X, extracted |
-| Closed-loop bandwidth | -3 dB, 5 pF, from 1 kohm | 4.86 | 6.51 | 8.77 | 3.90 | 5.12 | 6.81 | MHz | CI, X, extracted |
+| Loop crossover | 5 pF, out at rest (0.90 V) | 3.39 | 4.43 | 5.83 | 2.81 | 3.64 | 4.75 | MHz | CI, X, extracted |
+| Closed-loop bandwidth | -3 dB, 5 pF, from 1 kohm, out at rest (0.90 V) | 4.86 | 6.51 | 8.77 | 3.90 | 5.12 | 6.81 | MHz | CI, X, extracted |
 | Closed-loop gain | end points of the full swing, 0.40 to 1.40 V out | 9.881 | 9.912 | 9.925 | 19.54 | 19.67 | 19.72 | V/V | CI, X, extracted |
 | Gain error | against 10 or 20 | -1.19 | -0.88 | -0.75 | -2.29 | -1.67 | -1.43 | % | CI, X, extracted |
 | Gain error of the amplifier | against the divider's own ratio, end points | 0.32 | 0.38 | 0.76 | 0.63 | 0.72 | 1.44 | % | M, model |
@@ -109,7 +109,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 | Supply rejection | 100 Hz, referred to the input | 75.8 | 100.0 | 108.6 | | | | dB | C, extracted |
 | Supply rejection | 10 kHz | 75.2 | 83.0 | 83.6 | | | | dB | C, extracted |
 | Supply rejection | 1 MHz | 41.5 | 42.2 | 42.7 | | | | dB | C, extracted |
-| Settling, small step | input +10 mV, out within 1 mV | 106 | 106 | 164 | | | | ns | C, extracted |
+| Settling, small step | input +10 mV, out from rest (0.90 V) to within 1 mV | 106 | 106 | 164 | | | | ns | C, extracted |
 | Settling, full swing up | out 0.40 to 1.40 V, within 1 mV | 268 | 346 | 448 | | | | ns | C, extracted |
 | Settling, full swing down | out 1.40 to 0.40 V, within 1 mV | 212 | 270 | 334 | | | | ns | C, extracted |
 | Output slope, full swing | 20 % to 80 %, rising and falling | 11.1 | 14.3, 17.5 | 22.6 | | | | V/us | C, extracted |
@@ -119,6 +119,7 @@ vdd 1.62 to 1.98 V, -40 to 85 C, trim code 16 unless stated, 5 pF load, input th
 
 Notes on the table:
 
+- Near the top of the swing M6 carries less current, so the open-loop gain, the crossover and the bandwidth are lower there. At gain 20 the closed-loop bandwidth falls below 3 MHz at fs_hot_rhigh and ss_hot with the output at 1.40 V.
 - The two offset rows measure different things. The zero-signal error is the output's distance from 0.90 V with the input at its rest level, referred to the input; it is what the production trim nulls, and it is the figure of the offset rows in CI. The two-point input offset is the input error at the reference level, from the line through the outputs at 0.40 and 0.50 V. At tt they are 0.41 mV apart, nearly all of it the gain error seen from the rest point, 0.05 V x (10 - G)/G = 0.44 mV.
 - At gain 20 the trim rows of CI run at both ends of the reference's +/-1 mV tolerance, each with the code found there: at most 103 uV with the reference 1 mV low and 82 uV with it 1 mV high. The codes found span 5 to 25 over the 20 seeds.
 - The noise rows of CI and X take the worst of codes 0, 16 and 31. At code 16 alone the tt figures are 13.94 and 40.46 nV/rtHz at gain 10 (M, whole macro), which the model's 14.01 and 40.70 nV/rtHz match within 0.5 % and 0.6 %. At gain 20 the divider's share falls from 1.73 to 1.25 nV/rtHz (1900 ohm in parallel with 100 ohm in place of 1800 with 200), and the tap switch adds 0.78 nV/rtHz (model, tt).
@@ -213,7 +214,7 @@ At gain 10 the gain is 1 + Rf/(Rm + Rg + Rref) with Rf = 1800 ohm and Rm + Rg = 
 
 ### Driving the ADC's sampling capacitor
 
-The output is compensated for 5 pF and every loop figure above is taken with it. A full-swing step settles to 1 mV in 448 ns at the slowest corner, and a 100 mV step in 164 ns (C, gain 10). The SAR's sampling switch and its charge kick were not simulated, and the step runs were made at gain 10 only; at gain 20 the closed-loop bandwidth is about 20 % lower, so settling times scale up by about as much. A kick that moves the output by less than 100 mV should recover like the small step, so an acquisition time of 200 ns leaves margin at every corner for a signal that moves slowly at gain 10 (250 ns at gain 20), and 550 ns covers a full-scale change between samples at either gain. A series resistor between out and the sampling capacitor is not needed for stability and would add to the settling time.
+The output is compensated for 5 pF and every loop figure above is taken with it, with the output at rest. A full-swing step settles to 1 mV in 448 ns at the slowest corner, and a 100 mV step from rest (0.90 V) in 164 ns (C, gain 10). The SAR's sampling switch and its charge kick were not simulated, and the step runs were made at gain 10 only; at gain 20 the closed-loop bandwidth is about 20 % lower, so settling times scale up by about as much. A kick that moves the output by less than 100 mV should recover like the small step, so an acquisition time of 200 ns leaves margin at every corner for a slowly moving signal near the rest level at gain 10 (250 ns at gain 20). Near the top of the swing a 100 mV step does not settle to 1 mV within 200 ns at gain 10 or 250 ns at gain 20, even at tt, so the acquisition time there must be longer. 550 ns covers a full-scale change between samples at either gain. A series resistor between out and the sampling capacitor is not needed for stability and would add to the settling time.
 
 ### Noise with the bridge
 
