@@ -11,7 +11,7 @@ cases 18 to 22 from a read of the design of the drawn core and the model.
 Cases 23 to 30 come from a read of the macro with its core drawn, and cases
 31, 32 and 37 from a read of the design for the fully drawn macro. Cases 33
 and 34 come from a read of the gain-20 mode before it was built, and cases
-43 to 53 from a read and runs of the drawn macro.
+43 to 54 from a read and runs of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -506,6 +506,15 @@ and 34 come from a read of the gain-20 mode before it was built, and cases
      - minor
      - The tables and the ADC note name the rest point.
      - the datasheet's conditions
+   * - 54
+     - Every gate contact sat 0.095 um inside its npc on one side, against
+       the kit's 0.1 um (licon.15 in the kit's general KLayout deck with
+       its front-end rules on), because the primitives could round a cut
+       one grid step out of its box.
+     - major (a rule of the kit)
+     - Each cut array starts on the grid inside its box.
+     - ``tests/test_primitives.py``; the kit's general deck on the five
+       cells, run outside CI (``doc/notes/layout-npc-enclosure.md``)
 
 Departures from the first design
 --------------------------------

@@ -47,6 +47,14 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def on_grid_start(low, high, span):
+    """Lower edge, on the grid, of a span centred between low and high without leaving them."""
+    first = math.ceil(low / GRID - 1e-6)
+    last = math.floor(high / GRID + 1e-6)
+    room = last - first - round(span / GRID)
+    return (first + room // 2) * GRID
+
+
 def overlap(a, b):
     box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
     return box if box[0] < box[2] and box[1] < box[3] else None
@@ -144,12 +152,14 @@ class Drawing:
         self.label(layer, text, box)
 
     def cuts(self, kind, x0, y0, x1, y1):
+        """An array of cuts centred in the box, each on the grid and inside the box; where the
+        room left over is an odd number of grid steps, the odd step goes above and to the right."""
         size, space = CUT[kind]
         pitch = size + space
         nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
         ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-        sx = snap(x0 + (x1 - x0 - (nx * pitch - space)) / 2 - GRID / 2)
-        sy = snap(y0 + (y1 - y0 - (ny * pitch - space)) / 2 - GRID / 2)
+        sx = on_grid_start(x0, x1, nx * pitch - space)
+        sy = on_grid_start(y0, y1, ny * pitch - space)
         for i in range(nx):
             for j in range(ny):
                 x, y = sx + i * pitch, sy + j * pitch

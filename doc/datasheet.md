@@ -184,7 +184,7 @@ The macro is 203.19 x 270.35 um (54,932 um2), with its origin at the lower left 
 
 The ref pin is as wide as the strap plate over Rg's ends inside the divider, so the reference path within the macro stays at a fraction of an ohm. The chip's reference should meet it with a wide wire. gain20 runs from its pin along the bottom of the macro to the amplifier's Cc switch and on to the divider's tap switches; it crosses inp, ref and out, which is harmless for a static pin but means it should not be toggled while the ADC samples.
 
-Every block is clean in Magic's and KLayout's DRC and matches its netlist in netgen's LVS, alone and assembled (`signoff run` on `signoff/preamp_bias.toml`, `preamp_ota.toml`, `preamp_trimdac.toml`, `preamp_divider.toml` and `preamp_macro.toml`). Every tap reaches its supply by connectivity and every n-well holds a tap on vdd (`layout/taps.py`, run by the tests on every built GDS). Antenna rules were not run, and density rules were not run on the macro, so the chip's integration checks both. Matching in each block:
+Every block is clean in Magic's full DRC rules and in the kit's KLayout manufacturing deck, and matches its netlist in netgen's LVS, alone and assembled (`signoff run` on `signoff/preamp_bias.toml`, `preamp_ota.toml`, `preamp_trimdac.toml`, `preamp_divider.toml` and `preamp_macro.toml`). The kit's general KLayout deck, run outside CI with its front-end rules turned on over the five cells as built from this revision, marks no poly contact short of its 0.1 um of npc (licon.15). It still marks licon.7 on the poly resistors' 0.19 x 2 um contact slots, licon.12 on wide finger islands, capm.10 round the Miller capacitor, and m1.3ab, m3.3ab and m4.5ab; those markers have not been judged against the kit's rules. Every tap reaches its supply by connectivity and every n-well holds a tap on vdd (`layout/taps.py`, run by the tests on every built GDS). Antenna rules were not run, and density rules were not run on the macro, so the chip's integration checks both. Matching in each block:
 
 - The amplifier's input pair is a common-centroid array (rows ABBA over BAAB) with well taps down its centre, the mirror is interdigitated under its cascodes with a dummy gate each side of its centre tap, M6 sits in its own p-tap ring under the two Miller capacitor halves, and supply straps on met3 carry M7's and M6's currents. The Cc switch, its clamp and their inverter sit in a strip under M6's ring.
 - The DAC's 24 diode units and 31 sink units are one array of identical 2.5/16 um devices with a full ring of dummies, each bit's centroid and the diode's at the array's centre, and bit 4 against bits 0 to 3 spread alike about it.

@@ -8,4 +8,4 @@ The finger row's heads put the gate contact inside the gate's own length. A 0.15
 
 ## Contact grid at one place of the row
 
-With fifteen units, the unit at place 12 failed m1.5 (mcon enclosure by met1 on two adjacent edges). Its mcon array sat 0.005 um off centre, because the primitives centre each array by rounding a half-grid value, and the rounding went the other way at that x. Every unit is now one referenced cell, drawn once at the origin and flattened at the end, so all fifteen units and both dummies have exactly the same heads.
+With fifteen units, the unit at place 12 failed m1.5 (mcon enclosure by met1 on two adjacent edges). Its mcon array sat 0.005 um off centre, because the primitives centre each array by rounding a half-grid value, and the rounding went the other way at that x. Every unit is now one referenced cell, drawn once at the origin and flattened at the end, so all fifteen units and both dummies have exactly the same heads. The primitives have since stopped rounding a half-grid value: each array now starts on the grid inside its box (`layout-npc-enclosure.md`).
