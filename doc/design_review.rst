@@ -512,9 +512,12 @@ and 34 come from a read of the gain-20 mode before it was built, and cases
        its front-end rules on), because the primitives could round a cut
        one grid step out of its box.
      - major (a rule of the kit)
-     - Each cut array starts on the grid inside its box.
+     - Each cut array starts on the grid inside its box. The resistor
+       heads keep their mcon rows where they were, since one grid step
+       there moves the divider's rc-extracted tap10 excess by 0.27 ohm.
      - ``tests/test_primitives.py``; the kit's general deck on the five
-       cells, run outside CI (``doc/notes/layout-npc-enclosure.md``)
+       cells, run outside CI; row tap10_excess_ohm
+       (``doc/notes/layout-npc-enclosure.md``)
 
 Departures from the first design
 --------------------------------

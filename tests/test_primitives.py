@@ -74,3 +74,16 @@ def test_a_gate_contact_sits_0_1_inside_the_npc_on_every_side(y):
     n0, n1, n2, n3 = npc[0]
     for c0, c1, c2, c3 in contacts:
         assert min(c0 - n0, c1 - n1, n2 - c2, n3 - c3) >= 0.1 - 1e-9, (y, (c0, c1, c2, c3), npc[0])
+
+
+def test_resistor_heads_keep_their_mcon_rows_where_the_extraction_reads_the_hand_estimate():
+    # unit of the divider: 5.73 um wide, body from y = 0 to 9.3 um, heads 2 um of slots each
+    drawing = Drawing("unit")
+    drawing.resistor_unit(0.0, 0.0, 5.73, 9.3)
+    rows = sorted({(cut[1], cut[3]) for cut in boxes(drawing, "mcon")})
+    assert len(rows) == 12 and len(boxes(drawing, "mcon")) == 12 * 16
+    lower, upper = rows[:6], rows[6:]
+    # lower head: 0.02 um below the body's end and 0.01 um above the slots' outer end
+    assert lower[0][0] == pytest.approx(-1.99) and lower[-1][1] == pytest.approx(-0.02)
+    # upper head: centred, 0.015 um from either end of the slots
+    assert upper[0][0] == pytest.approx(9.315) and upper[-1][1] == pytest.approx(11.285)

@@ -210,7 +210,7 @@ The code found at gain 10 may be reused at gain 20 only when the gain-20 referen
 
 ### Reference impedance
 
-At gain 10 the gain is 1 + Rf/(Rm + Rg + Rref) with Rf = 1800 ohm and Rm + Rg = 200 ohm, so every ohm between tap10 and the 0.40 V source costs about 0.44 % of gain; at gain 20 it is 1 + (Rf + Rm)/(Rg + Rref) and every ohm costs 0.94 %. A run at tt (R) gave 9.956, 9.912, 9.868 and 9.739 at gain 10 and 19.851, 19.666, 19.485 and 18.963 at gain 20 with 0, 1, 2 and 5 ohm in the reference path. Inside the macro, Rg's ends join on one plate that runs to the ref pin at its full width. The divider's rc extraction puts tap10's path to the pin 0.126 ohm above Rf/9 and tap20's 0.035 ohm below (Rf + Rm)/19 (rows tap10_excess_ohm and tap20_excess_ohm of `signoff/preamp_divider.toml`), and the top level's strap adds 0.003 ohm by squares. The benches therefore carry 1.130 ohm in the reference path at gain 10 and the port's 1 ohm at gain 20, where a negative excess is not credited. The reference source must stay under 1 ohm up to the closed-loop bandwidth and sink the divider's current, (Vout - Vref)/2 kohm, which reaches 0.60 mA at the top of the swing with R low, and at gain 20 it must also source up to 16 uA at the bottom of the swing. The gain's tolerance is set mainly here, so a tester that reads gain should do so with the chip's own reference in place.
+At gain 10 the gain is 1 + Rf/(Rm + Rg + Rref) with Rf = 1800 ohm and Rm + Rg = 200 ohm, so every ohm between tap10 and the 0.40 V source costs about 0.44 % of gain; at gain 20 it is 1 + (Rf + Rm)/(Rg + Rref) and every ohm costs 0.94 %. A run at tt (R) gave 9.956, 9.912, 9.868 and 9.739 at gain 10 and 19.851, 19.666, 19.485 and 18.963 at gain 20 with 0, 1, 2 and 5 ohm in the reference path. Inside the macro, Rg's ends join on one plate that runs to the ref pin at its full width. The divider's rc extraction puts tap10's path to the pin 0.126 ohm above Rf/9 and tap20's 0.035 ohm below (Rf + Rm)/19 (rows tap10_excess_ohm and tap20_excess_ohm of `signoff/preamp_divider.toml`), and the top level's strap adds 0.003 ohm by squares. That extraction is coarse at this scale: moving a resistor head's mcon rows by one 5 nm grid step moves Magic's terminal from the middle of the head's contact slots to the body's end, and changes the tap10 figure in steps of about 0.27 ohm (0.126, 0.394 or 0.662 ohm). The heads keep the rows at the placement that reads 0.126 ohm, which agrees with a hand estimate of the metal of 0 to +0.1 ohm (`doc/notes/layout-npc-enclosure.md`). The benches therefore carry 1.130 ohm in the reference path at gain 10 and the port's 1 ohm at gain 20, where a negative excess is not credited. The reference source must stay under 1 ohm up to the closed-loop bandwidth and sink the divider's current, (Vout - Vref)/2 kohm, which reaches 0.60 mA at the top of the swing with R low, and at gain 20 it must also source up to 16 uA at the bottom of the swing. The gain's tolerance is set mainly here, so a tester that reads gain should do so with the chip's own reference in place.
 
 ### Driving the ADC's sampling capacitor
 
