@@ -73,7 +73,7 @@ Each drawn block has a configuration of its own, of kind analog at tt, ss_cold a
 
 `signoff/preamp_macro.toml` lists the four blocks and the top level, and checks the assembled macro's DRC, LVS, extraction and LEF. The amplifier's planted layout fault (one pair unit's drain strapped to the other side) is caught by LVS. Three circuit faults are planted in copies of the project by `signoff run signoff/preamp.toml`, each a slip made in a netlist and drawn as designed, so the copy is rebuilt with `make gds` and still passes LVS: the start-up device's gate tied to vss is caught by the start-up rows (from a ramp, and from the zero-current state with the supply up), one of Rg's six units left as a dummy (gain 1 + 1800/(100 + 120 + 1) = 9.14, a slip that also moves the model's gain, `doc/records/model-rg-fault.md`) by the function row, and the tap switches' gates swapped (gain 20 with gain20 low) by the function row.
 
-Twelve more crossings (slow at the high supply, both skewed processes, passives against transistors, and the first cut's three misses that CI now keeps) were run outside CI on the drawn macro and are recorded in `doc/crossings.md`, at both gains. CI (`.ci/run`) prints its time: on a clean clone with an empty HOME it took 937 s (about 16 minutes) on 8 cores, with every configuration at SIGNOFF PASS, 166 tests passed and the wiring file unchanged by `make wiring`.
+Twelve more crossings (slow at the high supply, both skewed processes, passives against transistors, and the first cut's three misses that CI now keeps) were run outside CI on the drawn macro and are recorded in `doc/crossings.md`, at both gains. CI (`.ci/run`) prints its time: on a clean clone with an empty HOME it took 2392 s (about 40 minutes, over the 30-minute aim) on 8 cores, against 937 s for the run before it with the same benches and netlists of the same size, with every configuration at SIGNOFF PASS, 180 tests passed and the wiring file unchanged by `make wiring`.
 
 The full electrical table, with min, typ and max over every corner and crossing at both gains, the gain-20 budget, settling into 5 pF, supply rejection and the supply current's spread with the resistors, is in the [datasheet](doc/datasheet.md), with its typical curves, its pin map and the trim procedure.
 
