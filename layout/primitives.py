@@ -383,10 +383,11 @@ class Drawing:
             sign = 1 if outer > inner else -1
             li = rect("li", x0, inner - sign * 0.08, x1, outer + sign * 0.08)
             # The lower head's mcon rows sit one grid step off centre, toward its outer end, and
-            # the upper head's are centred. Magic's rc extraction then puts each head's terminal
-            # at the middle of its contact slots, as a hand estimate of the heads' wiring has it.
-            # With both heads' rows centred it puts some terminals at the body's end, behind a
-            # stretch of li, and reads tap10's excess 0.27 ohm higher (layout-npc-enclosure.md).
+            # the upper head's are centred. Magic's rc extraction of the divider then puts the
+            # terminals of Rg's heads on ref at the middle of their contact slots, and reads tap10's
+            # excess in line with a hand estimate of the wiring. With both heads' rows centred it
+            # puts them at the body's end, behind a stretch of li, and reads tap10's excess
+            # 0.27 ohm higher (layout-npc-enclosure.md).
             pull = 2 * GRID if sign < 0 else 0.0
             self.cuts("mcon", li[0] + 0.08, li[1] + 0.08, li[2] - 0.08, li[3] - 0.08 - pull)
             heads.append(rect("met1", x0 + 0.02, inner - sign * 0.025, x1 - 0.02, outer + sign * 0.02))
